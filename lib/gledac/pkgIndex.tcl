@@ -1,0 +1,4 @@
+package ifneeded gledac 0.1 [list apply {{dir} {
+    source [file join $dir gledac.tcl]
+    source [file join $dir redundancy.tcl]
+}} $dir]
