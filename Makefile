@@ -1,0 +1,19 @@
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS := cdac_unit cdac_dummy cdac_bridge cdac_abut
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all test clean
+all: $(GDS)
+
+build/gds/%.gds: cells/capcells.tcl cells/draw.tcl
+	@mkdir -p build/log
+	CELL=$* $(MAGIC) cells/draw.tcl > build/log/$*.log 2>&1 < /dev/null || { cat build/log/$*.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; cat build/log/$*.log; exit 1; }
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/cdac12.toml
+
+clean:
+	rm -rf build
