@@ -1,26 +1,32 @@
-
 set here [file dirname [file normalize [info script]]]
-source [file join $here capcells.tcl]
-
-set cell $::env(CELL)
 set procs {cdac_unit unit cdac_dummy dummy cdac_bridge bridge cdac_abut abutment}
-if {![dict exists $procs $cell]} {
-    puts stderr "draw.tcl: no cell \"$cell\" (cells: [dict keys $procs])"
-    quit -noprompt
-    exit 1
+
+# Magic exits with 0 after an error in a script, so every failure
+# below leaves through exit 1 and the make rule sees it
+proc draw {cell} {
+    global here procs
+    if {![dict exists $procs $cell]} {
+        error "no cell \"$cell\" (cells: [dict keys $procs])"
+    }
+    source [file join $here capcells.tcl]
+    file mkdir build/mag build/gds
+    load $cell -silent
+    snap internal
+    gledac::cells::[dict get $procs $cell]
+    select top cell
+    expand
+    gds write build/gds/$cell.gds
+    cd build/mag
+    save $cell
+    cd ../..
 }
 
-file mkdir build/mag build/gds
-load $cell -silent
-snap internal
-if {[catch {gledac::cells::[dict get $procs $cell]} message]} {
-    puts stderr "draw.tcl: $cell: $message"
+if {![info exists ::env(CELL)]} {
+    puts stderr "draw.tcl: set CELL to the cell to draw"
     exit 1
 }
-select top cell
-expand
-gds write build/gds/$cell.gds
-cd build/mag
-save $cell
-cd ../..
+if {[catch {draw $::env(CELL)} message]} {
+    puts stderr "draw.tcl: $::env(CELL): $message"
+    exit 1
+}
 quit -noprompt

@@ -1,0 +1,183 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Magic's painting commands do nothing here; the grid's decisions are
+# read from the calls it makes
+foreach command {box paint erase label port} {
+    proc ::$command {args} {}
+}
+source [file join $root cells capcells.tcl]
+
+set calls {}
+proc gledac::cells::top_metal {dx dy sides corners} {
+    lappend ::calls [list top $dx $dy [dict filter $sides value 1] [lsort $corners]]
+}
+proc gledac::cells::site {kind dx dy} {
+    lappend ::calls [list site $kind $dx $dy]
+}
+
+# run the grid and return the calls of one kind
+proc drawn {what rows} {
+    set ::calls {}
+    gledac::cells::grid $rows
+    lsearch -all -inline -index 0 $::calls $what
+}
+
+proc pulled {rows} {
+    lmap call [drawn top $rows] {
+        lassign $call - dx dy sides corners
+        list [format %g $dx] [format %g $dy] [dict keys $sides] $corners
+    }
+}
+
+proc kinds {rows} {
+    set counts [dict create]
+    foreach call [drawn site $rows] {
+        dict incr counts [lindex $call 1]
+    }
+    return [lsort -stride 2 $counts]
+}
+
+# site geometry against the kit's rules
+test cells-1.1 {the MIM is 1.15 um square, centred, with 0.6 um of Metal5 around it} -body {
+    dict with gledac::cells::site {}
+    lassign [gledac::cells::mim_box 0 0] x0 y0 x1 y1
+    list [format %.3f [expr {$x1 - $x0}]] [format %.3f [expr {$y1 - $y0}]] \
+        [format %.3f [expr {$x0 - $island_x0}]] \
+        [format %.3f [expr {$pitch_x - $island_x0 - $x1}]] \
+        [format %.3f [expr {$y0 - $island_y0}]] \
+        [format %.3f [expr {$island_y0 + 2 * 0.6 + $mim - $y1}]]
+} -result {1.150 1.150 0.600 0.600 0.600 0.600}
+
+test cells-1.2 {a landing pulled to the MIM keeps 1.64 um from its neighbour's} -body {
+    dict with gledac::cells::site {}
+    lassign [gledac::cells::mim_box 0 0] x0 y0 x1 y1
+    list [expr {$pitch_x - ($x1 - $x0) >= 1.64}] [expr {$pitch_y - ($y1 - $y0) >= 1.64}]
+} -result {1 1}
+
+test cells-1.3 {Metal5 islands of neighbouring sites keep 0.24 um, tab included} -body {
+    dict with gledac::cells::site {}
+    set island_top [expr {$island_y0 + 2 * 0.6 + $mim}]
+    list [format %.3f [expr {2 * $island_x0}]] \
+        [format %.3f [expr {$pitch_y + [lindex $tab 1] - $island_top}]]
+} -result {0.450 0.240}
+
+# neighbours
+test cells-2.1 {a lone site keeps its whole sheet} -body {
+    pulled {{{unit TOP}}}
+} -result {{0 0 {} {}}}
+
+test cells-2.2 {a unit left of a dummy: both facing sides are pulled} -body {
+    pulled {{{unit TOP} {unit TOP} {dummy VSS} {dummy VSS}}}
+} -result {{0 0 {} {}} {2.8 0 right {}} {5.6 0 left {}} {8.4 0 {} {}}}
+
+test cells-2.3 {a dummy left of a unit: both facing sides are pulled} -body {
+    pulled {{{dummy VSS} {dummy VSS} {unit TOP} {unit TOP}}}
+} -result {{0 0 {} {}} {2.8 0 right {}} {5.6 0 left {}} {8.4 0 {} {}}}
+
+test cells-2.4 {rows: a bridge unit below a unit and above it} -body {
+    list [pulled {{{bridge LTOP}} {{bridge LTOP}} {{unit TOP}} {{unit TOP}}}] \
+        [pulled {{{unit TOP}} {{unit TOP}} {{bridge LTOP}} {{bridge LTOP}}}]
+} -result {{{0 0 {} {}} {0 3.05 top {}} {0 6.1 bottom {}} {0 9.15 {} {}}} {{0 0 {} {}} {0 3.05 top {}} {0 6.1 bottom {}} {0 9.15 {} {}}}}
+
+test cells-2.5 {a net met only diagonally gets its corner cut} -body {
+    pulled {
+        {{unit TOP} {unit TOP} {unit TOP} {unit TOP}}
+        {{unit TOP} {unit TOP} {unit TOP} {unit TOP}}
+        {{unit TOP} {unit TOP} {dummy VSS} {dummy VSS}}
+        {{unit TOP} {unit TOP} {dummy VSS} {dummy VSS}}
+    }
+} -match glob -result {* {2.8 3.05 {} top_right} *}
+
+test cells-2.6 {a corner is not cut where the same net lies diagonally} -body {
+    lindex [pulled {
+        {{unit TOP} {unit TOP}}
+        {{unit TOP} {unit TOP}}
+    }] 0
+} -result {0 0 {} {}}
+
+# refused grids
+test cells-3.1 {a site one wide between two other nets is refused} -body {
+    gledac::cells::grid {{{dummy VSS} {dummy VSS} {unit TOP} {dummy VSS} {dummy VSS}}}
+} -returnCodes error -result {site 2,0 on TOP is one site wide between other top-plate nets; TM1.a needs two}
+
+test cells-3.2 {the same in a column} -body {
+    gledac::cells::grid {{{dummy VSS}} {{unit TOP}} {{dummy VSS}}}
+} -returnCodes error -match glob -result {site 0,1 on TOP is one site wide*}
+
+test cells-3.3 {a site two wide between other nets is drawn} -body {
+    llength [drawn top {{{dummy VSS} {unit TOP} {unit TOP} {dummy VSS}}}]
+} -result 4
+
+test cells-3.4 {an unknown site kind is refused} -body {
+    gledac::cells::grid {{{unit TOP} {spare TOP}}}
+} -returnCodes error -result {unknown site kind "spare"}
+
+test cells-3.5 {rows of unequal length are refused} -body {
+    gledac::cells::grid {{{unit TOP} {unit TOP}} {{unit TOP}}}
+} -returnCodes error -result {grid rows differ in length}
+
+# cells
+test cells-4.1 {the abutment cell holds 9 units, a bridge unit of 4 MIMs and 64 dummies} -body {
+    set ::calls {}
+    gledac::cells::abutment
+    set counts [dict create]
+    foreach call [lsearch -all -inline -index 0 $::calls site] {
+        dict incr counts [lindex $call 1]
+    }
+    lsort -stride 2 $counts
+} -result {bridge 4 dummy 64 unit 9}
+
+test cells-4.2 {the bridge cell is one 2 by 2 sheet on LTOP} -body {
+    set ::calls {}
+    gledac::cells::bridge
+    lmap call [lsearch -all -inline -index 0 $::calls top] {lrange $call 3 4}
+} -result {{{} {}} {{} {}} {{} {}} {{} {}}}
+
+# the drawing script run by Magic
+proc magic {cell} {
+    global root env
+    set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set env(CELL) $cell
+    set code [catch {
+        exec magic -dnull -noconsole -rcfile $rc [file join $root cells draw.tcl] < /dev/null 2>@1
+    } output options]
+    unset env(CELL)
+    set status 0
+    if {$code} {
+        lassign [dict get $options -errorcode] class - status
+        if {$class ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $status [lindex [split [string trim $output] \n] end]
+}
+
+test cells-5.1 {Magic refuses a cell that the scripts do not draw} -setup {
+    set directory [makeDirectory draw]
+    set here [pwd]
+    cd $directory
+} -body {
+    list {*}[magic cdac_spare] [glob -nocomplain -directory $directory *]
+} -cleanup {
+    cd $here
+    removeDirectory draw
+} -result {1 {draw.tcl: cdac_spare: no cell "cdac_spare" (cells: cdac_unit cdac_dummy cdac_bridge cdac_abut)} {}}
+
+test cells-5.2 {Magic draws the unit cell and writes its views} -setup {
+    set directory [makeDirectory draw]
+    set here [pwd]
+    cd $directory
+} -body {
+    lassign [magic cdac_unit] status
+    list $status [file exists build/gds/cdac_unit.gds] [file exists build/mag/cdac_unit.mag]
+} -cleanup {
+    cd $here
+    removeDirectory draw
+} -result {0 1 1}
+
+cleanupTests
