@@ -1,0 +1,33 @@
+# gledac
+
+gledac sizes redundant split-capacitor DACs for SAR converters on IHP SG13G2 and draws the array in Magic. It evaluates the unified description of redundant SAR conversion in the thesis on SAR ADCs with digital redundancy (sections 3 and 5) and is run from tclsh. The first design is `cdac12`, a 12-bit, 15-cycle differential array with merged-capacitor switching, built from 1.2 V sg13_lv devices and unit `cap_cmim` capacitors.
+
+The array is not tiled yet. The capacitor leaf cells are drawn and pass DRC, LVS and extraction (doc/cells.rst). Every item that is still open is listed in signoff/pending.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds |
+| `make test` | builds, runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/cdac12.toml` |
+| `bin/gledac weights -n N -m M -p {...}` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
+
+For example, `bin/gledac weights -n 12 -m 15 -p {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1}` prints the weights of `cdac12`.
+
+## Tools
+
+The build needs tclsh 8.6, GNU make, Magic and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2). Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
+
+Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means that the design is signed off. While items are open the last line reads `SIGNOFF OPEN`, and each open item stands in signoff/pending with its reason. The specification is signoff/cdac12.limits.toml, copied unchanged from the project's lock.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| bin/gledac | command-line entry |
+| lib/gledac/ | the Tcl package |
+| cells/ | leaf cells as Magic Tcl scripts, with a SPICE schematic for each |
+| signoff/ | cdac12.toml, the locked limits and the pending list |
+| tests/ | tcltest files, run by tests/all.tcl; tests/misses lists known failing cases |
+| doc/ | cell descriptions and the design review |
+| .ci/run | installs what is missing and runs `make test` |
