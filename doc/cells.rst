@@ -150,6 +150,10 @@ document (signoff 1.6c, 2026-12-24).
      - 687.47
      - 47.84
 
+The planted fault tests/faults/cut_cmim_spacing.patch moves every MIM
+0.05 um towards one edge of its island. The faults check of the same run
+applies it to a copy, rebuilds, and DRC reports MIM.c on every cell.
+
 The extracted netlists (build/signoff/cdac12/netlists) give the
 following wiring capacitances.
 
