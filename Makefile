@@ -1,12 +1,12 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := cdac_unit cdac_dummy cdac_bridge cdac_abut
+CELLS := cdac_unit cdac_dummy cdac_bridge cdac_abut cdac_sw1 cdac_sw109
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all test clean
 all: $(GDS)
 
-build/gds/%.gds: cells/capcells.tcl cells/draw.tcl
+build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl
 	@mkdir -p build/log
 	CELL=$* $(MAGIC) cells/draw.tcl > build/log/$*.log 2>&1 < /dev/null || { cat build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/log/$*.log; exit 1; }

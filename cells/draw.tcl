@@ -5,14 +5,19 @@ set procs {cdac_unit unit cdac_dummy dummy cdac_bridge bridge cdac_abut abutment
 # below leaves through exit 1 and the make rule sees it
 proc draw {cell} {
     global here procs
-    if {![dict exists $procs $cell]} {
-        error "no cell \"$cell\" (cells: [dict keys $procs])"
+    if {[regexp {^cdac_sw([0-9]+)$} $cell -> fingers]} {
+        set command [list gledac::switch::draw $fingers]
+    } elseif {[dict exists $procs $cell]} {
+        set command gledac::cells::[dict get $procs $cell]
+    } else {
+        error "no cell \"$cell\" (cells: [dict keys $procs] and cdac_swN, N fingers)"
     }
     source [file join $here capcells.tcl]
+    source [file join $here switch.tcl]
     file mkdir build/mag build/gds
     load $cell -silent
     snap internal
-    gledac::cells::[dict get $procs $cell]
+    {*}$command
     select top cell
     expand
     gds write build/gds/$cell.gds
