@@ -2,9 +2,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := cdac_unit cdac_dummy cdac_bridge cdac_abut cdac_sw1 cdac_sw109
 GDS := $(CELLS:%=build/gds/%.gds)
+SWITCHES := cdac_sw1 cdac_sw109
+NETLISTS := $(SWITCHES:%=build/spice/%.spice)
 
 .PHONY: all test clean
-all: $(GDS)
+all: $(GDS) $(NETLISTS)
+
+# switch schematics, committed in cells/ and compared by signoff's rebuilt check
+build/spice/cdac_sw%.spice: cells/switch_netlist.tcl
+	@mkdir -p build/spice
+	tclsh cells/switch_netlist.tcl $* $@
 
 build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl
 	@mkdir -p build/log

@@ -166,7 +166,7 @@ test cells-5.1 {Magic refuses a cell that the scripts do not draw} -setup {
 } -cleanup {
     cd $here
     removeDirectory draw
-} -result {1 {draw.tcl: cdac_spare: no cell "cdac_spare" (cells: cdac_unit cdac_dummy cdac_bridge cdac_abut)} {}}
+} -result {1 {draw.tcl: cdac_spare: no cell "cdac_spare" (cells: cdac_unit cdac_dummy cdac_bridge cdac_abut and cdac_swN, N fingers)} {}}
 
 test cells-5.2 {Magic draws the unit cell and writes its views} -setup {
     set directory [makeDirectory draw]
@@ -179,5 +179,16 @@ test cells-5.2 {Magic draws the unit cell and writes its views} -setup {
     cd $here
     removeDirectory draw
 } -result {0 1 1}
+
+test cells-5.3 {Magic refuses a switch of no fingers and writes nothing} -setup {
+    set directory [makeDirectory draw]
+    set here [pwd]
+    cd $directory
+} -body {
+    list {*}[magic cdac_sw0] [glob -nocomplain -directory $directory/build/gds *]
+} -cleanup {
+    cd $here
+    removeDirectory draw
+} -result {1 {draw.tcl: cdac_sw0: finger count "0" is not a whole number of at least 1} {}}
 
 cleanupTests
