@@ -32,7 +32,7 @@ namespace eval gledac::switch {
     variable decoder [dict create \
         n_active {1.00 2.00} n_contacts {1.07 1.41 1.75} \
         p_active {9.60 11.10} p_contacts {9.67 10.01 10.35 10.69} \
-        slot 0.5 \
+        slot 0.4 \
     ]
     variable tracks [dict create \
         GNV 2.33 GNT 2.81 S 3.29 D 3.77 SB 4.25 DB 4.73 R1 5.21 R2 5.69 \
@@ -50,7 +50,7 @@ proc gledac::switch::square {type x y half} {
 
 # metal2 via at x y, with its metal1 and metal2 landings
 proc gledac::switch::via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    rect m1 [expr {$x - 0.11}] [expr {$y - 0.145}] [expr {$x + 0.11}] [expr {$y + 0.145}]
     rect m2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
     square v1 $x $y 0.10
 }
@@ -84,7 +84,7 @@ proc gledac::switch::gate_pin {x y} {
     set pc [expr {$y + 0.26}]
     rect poly [expr {$x - 0.15}] [expr {$pc - 0.15}] [expr {$x + 0.15}] [expr {$pc + 0.15}]
     square pc $x $pc 0.08
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$pc + 0.13}]
+    rect m1 [expr {$x - 0.11}] [expr {$y - 0.145}] [expr {$x + 0.11}] [expr {$pc + 0.13}]
     via1 $x $y
 }
 
@@ -135,8 +135,24 @@ proc gledac::switch::decoder_slots {} {
         [inverter T1 GNT 4] \
         [inverter GNT GPT 4] \
     ]
+    # Neighbouring gates share a rail column where they can: a gate
+    # after a rail column starts with its own rail column, and any
+    # other gate ends with one if it can.
+    set rail {c VSS VDD}
     set slots {}
     foreach gate $gates {
+        set reversed [lreverse $gate]
+        if {[llength $slots] && [lindex $slots end] eq $rail} {
+            if {[lindex $gate 0] ne $rail && [lindex $reversed 0] eq $rail} {
+                set gate $reversed
+            }
+            if {[lindex $gate 0] eq $rail} {
+                lappend slots {*}[lrange $gate 1 end]
+                continue
+            }
+        } elseif {[lindex $gate end] ne $rail && [lindex $reversed end] eq $rail} {
+            set gate $reversed
+        }
         if {[llength $slots]} {
             lappend slots b
         }
@@ -201,18 +217,18 @@ proc gledac::switch::decoder {x0} {
         }
         contacts pdc $x $p_contacts
         if {$n_net eq "VSS"} {
-            rect m1 [expr {$x - 0.13}] $vss_top [expr {$x + 0.13}] $n_top
+            rect m1 [expr {$x - 0.11}] $vss_top [expr {$x + 0.11}] $n_top
         }
         if {$p_net eq "VDD"} {
-            rect m1 [expr {$x - 0.13}] $p_bottom [expr {$x + 0.13}] $vdd_bottom
+            rect m1 [expr {$x - 0.11}] $p_bottom [expr {$x + 0.11}] $vdd_bottom
         }
         if {$n_net ne "-" && $n_net eq $p_net} {
-            rect m1 [expr {$x - 0.13}] $n_bottom [expr {$x + 0.13}] $p_top
+            rect m1 [expr {$x - 0.11}] $n_bottom [expr {$x + 0.11}] $p_top
             via1 $x [dict get $tracks $n_net]
             dict lappend pins $n_net $x
         } elseif {$n_net eq "-" && $p_net ne "VDD"} {
             set y [dict get $tracks $p_net]
-            rect m1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] $p_top
+            rect m1 [expr {$x - 0.11}] [expr {$y - 0.145}] [expr {$x + 0.11}] $p_top
             via1 $x $y
             dict lappend pins $p_net $x
         }

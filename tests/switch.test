@@ -118,6 +118,16 @@ test switch-2.4 {every decoder net has a track and every input a gate} -body {
     lsort -unique $missing
 } -result {}
 
+test switch-2.7 {neighbouring gates share their rail columns} -body {
+    set slots [gledac::switch::decoder_slots]
+    list [llength [lsearch -all -exact $slots b]] [llength $slots]
+} -result {4 67}
+
+test switch-2.8 {a gate is turned so that its rail column meets the one before} -body {
+    set gledac::switch::probe {}
+    list [lrange [gledac::switch::decoder_slots] 0 4]
+} -result {{{c SB SB} {g S} {c VSS VDD} {g D} {c DB DB}}}
+
 test switch-2.5 {metal2 tracks keep 0.21 um between them} -body {
     set ys [lsort -real [dict values $gledac::switch::tracks]]
     set least 10.0
