@@ -124,7 +124,6 @@ test switch-2.7 {neighbouring gates share their rail columns} -body {
 } -result {4 67}
 
 test switch-2.8 {a gate is turned so that its rail column meets the one before} -body {
-    set gledac::switch::probe {}
     list [lrange [gledac::switch::decoder_slots] 0 4]
 } -result {{{c SB SB} {g S} {c VSS VDD} {g D} {c DB DB}}}
 
