@@ -48,7 +48,7 @@ First review
      - ``gledac split`` sizes Cx with a charge model of the array as
        wired over every decision path with errors within 65 percent of
        q, and the excursion bench forces the worst path
-     - not built yet (pending: gledac:split, cdac12:spec)
+     - not built yet (pending: gledac:split, cdac12:spec:lsb_node_m*)
    * - 4
      - one bridge unit short does not fail DNL (true DNL 0.99 LSB),
        while INL reads 3 LSB
@@ -77,7 +77,7 @@ First review
      - medium
      - the noise bench samples with trnoise on the sampling resistors
        over a fixed count of seeded runs
-     - not built yet (pending: gledac:noise, cdac12:spec)
+     - not built yet (pending: gledac:noise, cdac12:spec:ktc_noise)
    * - 8
      - resistance extraction of about 8,500 MIMs may not fit the CI
        budget
@@ -95,18 +95,22 @@ First review
      - a switch cell per few units takes at least 64,000 um2, and with
        the capacitor sites passes 0.1 mm2
      - high
-     - one switch per capacitor and side, 28 in all. The sites measured
-       here are 2.80 um by 3.05 um, so the capacitors take about
-       75,400 um2 and leave about 24,600 um2 for switches and routing
-     - switch cell in the next issue. Area estimate and its refusal past
-       100,000 um2 are part of ``gledac build`` (pending: gledac:build,
-       cdac12:spec)
+     - one switch per capacitor and side, 28 in all, with 8 units per
+       finger. The sites measured here are 2.80 um by 3.05 um, so the
+       capacitors take about 75,400 um2. The 28 switch cells take
+       15,240 um2, which leaves about 9,400 um2 for routing
+       (doc/switch.rst)
+     - ``cdac_sw1`` and ``cdac_sw109`` in ``signoff run`` (DRC, LVS,
+       extraction, the switch testbench). The area estimate and its
+       refusal past 100,000 um2 are part of ``gledac build`` (pending:
+       gledac:build, cdac12:spec:area)
    * - 11
      - 1,602 switch cells make a transient take 14 to 42 minutes
      - high
      - 28 switch cells, and the settle reference runs in the same
-       transient
-     - not built yet (pending: cdac12:spec)
+       transient. A switch cell of 109 fingers has 470 transistors
+     - switch testbench time in ``signoff run``. The settle bench is not
+       built yet (pending: cdac12:spec:settle_c*)
    * - 12
      - LTOP TopMetal1 beside VSS TopMetal1 at 1.64 um adds 23 to 25 units
        of Cp
@@ -122,15 +126,17 @@ First review
      - medium
      - e_cr2 is per side, and the hand value comes from a charge model
        of the array as wired
-     - not built yet (pending: cdac12:spec)
+     - not built yet. The energy bench is not written, and
+       switching_energy is a stretch row that signoff prints as not
+       measured
 
 Second set of cases
 -------------------
 
 Both cases hold for the plan. Neither part is built yet, so the rule is
 written into doc/cells.rst, and the array's rows in signoff/pending
-(gledac:build, gledac:lsb_parasitic_trim and the INL row of
-cdac12:spec) stay open until the tiled array is judged with them.
+(gledac:build, gledac:lsb_parasitic_trim and
+cdac12:spec:inl_max) stay open until the tiled array is judged with them.
 
 .. list-table::
    :header-rows: 1

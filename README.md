@@ -2,13 +2,13 @@
 
 gledac sizes redundant split-capacitor DACs for SAR converters on IHP SG13G2 and draws the array in Magic. It evaluates the unified description of redundant SAR conversion in the thesis on SAR ADCs with digital redundancy (sections 3 and 5) and is run from tclsh. The first design is `cdac12`, a 12-bit, 15-cycle differential array with merged-capacitor switching, built from 1.2 V sg13_lv devices and unit `cap_cmim` capacitors.
 
-The array is not tiled yet. The capacitor leaf cells are drawn and pass DRC, LVS and extraction (doc/cells.rst). Every item that is still open is listed in signoff/pending.
+The array is not tiled yet. The capacitor leaf cells (doc/cells.rst) and the bottom-plate switch at its smallest and largest finger count (doc/switch.rst) are drawn and pass DRC, LVS and extraction, and the switch is characterised at three corners. Every item that is still open is listed in signoff/pending.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds |
+| `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds, and writes the switch schematics to build/spice |
 | `make test` | builds, runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/cdac12.toml` |
 | `bin/gledac weights -n N -m M -p {...}` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
 
@@ -26,7 +26,8 @@ Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means t
 |---|---|
 | bin/gledac | command-line entry |
 | lib/gledac/ | the Tcl package |
-| cells/ | leaf cells as Magic Tcl scripts, with a SPICE schematic for each |
+| cells/ | leaf cells as Magic Tcl scripts, with a SPICE schematic for each (the switch schematics are written by cells/switch_netlist.tcl) |
+| benches/ | ngspice testbenches run by `signoff` |
 | signoff/ | cdac12.toml, the locked limits and the pending list |
 | tests/ | tcltest files, run by tests/all.tcl; tests/misses lists known failing cases |
 | doc/ | cell descriptions and the design review |
