@@ -11,15 +11,15 @@ vtop top 0 {vdd/2}
 vref_small ref_small 0 {vdd}
 vref_large ref_large 0 {vdd}
 
-* inputs, S rises at 30n and 140n, D rises at 135n
-vs s 0 pwl(0 0 30n 0 30.05n {vdd} 60n {vdd} 60.05n 0 140n 0 140.05n {vdd} 170n {vdd} 170.05n 0)
-vd d 0 pwl(0 0 135n 0 135.05n {vdd})
+* inputs
+vs s 0 pwl(0 0 5n 0 5.05n {vdd} 25n {vdd} 25.05n 0 75n 0 75.05n {vdd} 95n {vdd} 95.05n 0)
+vd d 0 pwl(0 0 72n 0 72.05n {vdd})
 
 * switches under test
 xsmall s d bot_small ref_small vcm vdd 0 cdac_sw1
 xlarge s d bot_large ref_large vcm vdd 0 cdac_sw109
 
-* loads, routing in series
+* loads
 rroute_small bot_small plate_small 20
 xcap_small top plate_small cap_cmim w=1.15u l=1.15u m=8
 cpar_small plate_small 0 {8*unit_par}
@@ -27,90 +27,109 @@ rroute_large bot_large plate_large 100
 xcap_large top plate_large cap_cmim w=1.15u l=1.15u m=872
 cpar_large plate_large 0 {872*unit_par}
 
-* forcing BOT off its settled value for the on-resistance, VCM before 8n, REF 45n to 55n, VSS 155n to 165n
-vforce_small force_small 0 pwl(0 {vdd/2+offset} 20n {vdd/2+offset} 20.05n {vdd-offset} 100n {vdd-offset} 100.05n {offset})
-vforce_large force_large 0 pwl(0 {vdd/2+offset} 20n {vdd/2+offset} 20.05n {vdd-offset} 100n {vdd-offset} 100.05n {offset})
-vclose close 0 pwl(0 1 8n 1 8.05n 0 45n 0 45.05n 1 55n 1 55.05n 0 155n 0 155.05n 1 165n 1 165.05n 0)
+* An ideal switch holds BOT 15 mV off its settled value, and the current of the
+* holding source gives the on-resistance at the path's own operating point.
+vforce_small force_small 0 pwl(0 {vdd-offset} 50n {vdd-offset} 50.05n {offset} 110n {offset} 110.05n {vdd/2+offset})
+vforce_large force_large 0 pwl(0 {vdd-offset} 50n {vdd-offset} 50.05n {offset} 110n {offset} 110.05n {vdd/2+offset})
+vclose close 0 pwl(0 0 15n 0 15.05n 1 20n 1 20.05n 0 85n 0 85.05n 1 90n 1 90.05n 0 135n 0 135.05n 1)
 sforce_small bot_small force_small close 0 force
 sforce_large bot_large force_large close 0 force
 .model force sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
-* later of the two VCM gates turning off, earlier of the two turning on
+* VCM gate off when both GNT and GPT have passed vdd/2, on when either has
 bvcm_off_small vcm_off_small 0 v=min({vdd}-v(xsmall.gnt), v(xsmall.gpt))
 bvcm_on_small vcm_on_small 0 v=max(v(xsmall.gnt), {vdd}-v(xsmall.gpt))
 bvcm_off_large vcm_off_large 0 v=min({vdd}-v(xlarge.gnt), v(xlarge.gpt))
 bvcm_on_large vcm_on_large 0 v=max(v(xlarge.gnt), {vdd}-v(xlarge.gpt))
 
-.tran 1p 250n 0 2p
+.tran 1p 140n 0 10p
 
 * on-resistance, small cell
-.meas tran small_i_vcm avg i(vforce_small) from=5n to=8n
-.meas tran small_v_vcm avg v(bot_small,vcm) from=5n to=8n
+.meas tran small_i_vcm avg i(vforce_small) from=138n to=140n
+.meas tran small_v_vcm avg par('v(bot_small)-v(vcm)') from=138n to=140n
 .meas tran small_r_vcm param='-small_v_vcm/small_i_vcm'
-.meas tran small_i_ref avg i(vforce_small) from=52n to=55n
-.meas tran small_v_ref avg v(ref_small,bot_small) from=52n to=55n
+.meas tran small_i_ref avg i(vforce_small) from=18n to=20n
+.meas tran small_v_ref avg par('v(ref_small)-v(bot_small)') from=18n to=20n
 .meas tran small_r_ref param='small_v_ref/small_i_ref'
-.meas tran small_i_vss avg i(vforce_small) from=162n to=165n
-.meas tran small_v_vss avg v(bot_small) from=162n to=165n
+.meas tran small_i_vss avg i(vforce_small) from=88n to=90n
+.meas tran small_v_vss avg v(bot_small) from=88n to=90n
 .meas tran small_r_vss param='-small_v_vss/small_i_vss'
 
 * on-resistance, large cell
-.meas tran large_i_vcm avg i(vforce_large) from=5n to=8n
-.meas tran large_v_vcm avg v(bot_large,vcm) from=5n to=8n
+.meas tran large_i_vcm avg i(vforce_large) from=138n to=140n
+.meas tran large_v_vcm avg par('v(bot_large)-v(vcm)') from=138n to=140n
 .meas tran large_r_vcm param='-large_v_vcm/large_i_vcm'
-.meas tran large_i_ref avg i(vforce_large) from=52n to=55n
-.meas tran large_v_ref avg v(ref_large,bot_large) from=52n to=55n
+.meas tran large_i_ref avg i(vforce_large) from=18n to=20n
+.meas tran large_v_ref avg par('v(ref_large)-v(bot_large)') from=18n to=20n
 .meas tran large_r_ref param='large_v_ref/large_i_ref'
-.meas tran large_i_vss avg i(vforce_large) from=162n to=165n
-.meas tran large_v_vss avg v(bot_large) from=162n to=165n
+.meas tran large_i_vss avg i(vforce_large) from=88n to=90n
+.meas tran large_v_vss avg v(bot_large) from=88n to=90n
 .meas tran large_r_vss param='-large_v_vss/large_i_vss'
 
 * time constants between 10 and 1 percent of the step, small cell
-.meas tran small_span_ref trig v(plate_small) val={0.95*vdd} rise=1 td=30n targ v(plate_small) val={0.995*vdd} rise=1 td=30n
+.meas tran small_span_ref trig v(plate_small) val={0.95*vdd} rise=1 td=5n targ v(plate_small) val={0.995*vdd} rise=1 td=5n
 .meas tran small_tau_ref param='small_span_ref/log(10)/1n'
-.meas tran small_span_vcm_from_ref trig v(plate_small) val={0.55*vdd} fall=1 td=60n targ v(plate_small) val={0.505*vdd} fall=1 td=60n
+.meas tran small_span_vcm_from_ref trig v(plate_small) val={0.55*vdd} fall=1 td=25n targ v(plate_small) val={0.505*vdd} fall=1 td=25n
 .meas tran small_tau_vcm_from_ref param='small_span_vcm_from_ref/log(10)/1n'
-.meas tran small_span_vss trig v(plate_small) val={0.05*vdd} fall=1 td=140n targ v(plate_small) val={0.005*vdd} fall=1 td=140n
+.meas tran small_span_vss trig v(plate_small) val={0.05*vdd} fall=1 td=75n targ v(plate_small) val={0.005*vdd} fall=1 td=75n
 .meas tran small_tau_vss param='small_span_vss/log(10)/1n'
-.meas tran small_span_vcm_from_vss trig v(plate_small) val={0.45*vdd} rise=1 td=170n targ v(plate_small) val={0.495*vdd} rise=1 td=170n
+.meas tran small_span_vcm_from_vss trig v(plate_small) val={0.45*vdd} rise=1 td=95n targ v(plate_small) val={0.495*vdd} rise=1 td=95n
 .meas tran small_tau_vcm_from_vss param='small_span_vcm_from_vss/log(10)/1n'
 
 * time constants between 10 and 1 percent of the step, large cell
-.meas tran large_span_ref trig v(plate_large) val={0.95*vdd} rise=1 td=30n targ v(plate_large) val={0.995*vdd} rise=1 td=30n
+.meas tran large_span_ref trig v(plate_large) val={0.95*vdd} rise=1 td=5n targ v(plate_large) val={0.995*vdd} rise=1 td=5n
 .meas tran large_tau_ref param='large_span_ref/log(10)/1n'
-.meas tran large_span_vcm_from_ref trig v(plate_large) val={0.55*vdd} fall=1 td=60n targ v(plate_large) val={0.505*vdd} fall=1 td=60n
+.meas tran large_span_vcm_from_ref trig v(plate_large) val={0.55*vdd} fall=1 td=25n targ v(plate_large) val={0.505*vdd} fall=1 td=25n
 .meas tran large_tau_vcm_from_ref param='large_span_vcm_from_ref/log(10)/1n'
-.meas tran large_span_vss trig v(plate_large) val={0.05*vdd} fall=1 td=140n targ v(plate_large) val={0.005*vdd} fall=1 td=140n
+.meas tran large_span_vss trig v(plate_large) val={0.05*vdd} fall=1 td=75n targ v(plate_large) val={0.005*vdd} fall=1 td=75n
 .meas tran large_tau_vss param='large_span_vss/log(10)/1n'
-.meas tran large_span_vcm_from_vss trig v(plate_large) val={0.45*vdd} rise=1 td=170n targ v(plate_large) val={0.495*vdd} rise=1 td=170n
+.meas tran large_span_vcm_from_vss trig v(plate_large) val={0.45*vdd} rise=1 td=95n targ v(plate_large) val={0.495*vdd} rise=1 td=95n
 .meas tran large_tau_vcm_from_vss param='large_span_vcm_from_vss/log(10)/1n'
 
 * dead times, small cell
-.meas tran small_gap_rise_d0 trig v(vcm_off_small) val={vdd/2} rise=1 td=30n targ v(xsmall.gpr) val={vdd/2} fall=1 td=30n
+.meas tran small_gap_rise_d0 trig v(vcm_off_small) val={vdd/2} rise=1 td=5n targ v(xsmall.gpr) val={vdd/2} fall=1 td=5n
 .meas tran small_dead_rise_d0 param='small_gap_rise_d0/1p'
-.meas tran small_gap_fall_d0 trig v(xsmall.gpr) val={vdd/2} rise=1 td=60n targ v(vcm_on_small) val={vdd/2} rise=1 td=60n
+.meas tran small_gap_fall_d0 trig v(xsmall.gpr) val={vdd/2} rise=1 td=25n targ v(vcm_on_small) val={vdd/2} rise=1 td=25n
 .meas tran small_dead_fall_d0 param='small_gap_fall_d0/1p'
-.meas tran small_gap_rise_d1 trig v(vcm_off_small) val={vdd/2} rise=1 td=140n targ v(xsmall.gnv) val={vdd/2} rise=1 td=140n
+.meas tran small_gap_rise_d1 trig v(vcm_off_small) val={vdd/2} rise=1 td=75n targ v(xsmall.gnv) val={vdd/2} rise=1 td=75n
 .meas tran small_dead_rise_d1 param='small_gap_rise_d1/1p'
-.meas tran small_gap_fall_d1 trig v(xsmall.gnv) val={vdd/2} fall=1 td=170n targ v(vcm_on_small) val={vdd/2} rise=1 td=170n
+.meas tran small_gap_fall_d1 trig v(xsmall.gnv) val={vdd/2} fall=1 td=95n targ v(vcm_on_small) val={vdd/2} rise=1 td=95n
 .meas tran small_dead_fall_d1 param='small_gap_fall_d1/1p'
 
 * dead times, large cell
-.meas tran large_gap_rise_d0 trig v(vcm_off_large) val={vdd/2} rise=1 td=30n targ v(xlarge.gpr) val={vdd/2} fall=1 td=30n
+.meas tran large_gap_rise_d0 trig v(vcm_off_large) val={vdd/2} rise=1 td=5n targ v(xlarge.gpr) val={vdd/2} fall=1 td=5n
 .meas tran large_dead_rise_d0 param='large_gap_rise_d0/1p'
-.meas tran large_gap_fall_d0 trig v(xlarge.gpr) val={vdd/2} rise=1 td=60n targ v(vcm_on_large) val={vdd/2} rise=1 td=60n
+.meas tran large_gap_fall_d0 trig v(xlarge.gpr) val={vdd/2} rise=1 td=25n targ v(vcm_on_large) val={vdd/2} rise=1 td=25n
 .meas tran large_dead_fall_d0 param='large_gap_fall_d0/1p'
-.meas tran large_gap_rise_d1 trig v(vcm_off_large) val={vdd/2} rise=1 td=140n targ v(xlarge.gnv) val={vdd/2} rise=1 td=140n
+.meas tran large_gap_rise_d1 trig v(vcm_off_large) val={vdd/2} rise=1 td=75n targ v(xlarge.gnv) val={vdd/2} rise=1 td=75n
 .meas tran large_dead_rise_d1 param='large_gap_rise_d1/1p'
-.meas tran large_gap_fall_d1 trig v(xlarge.gnv) val={vdd/2} fall=1 td=170n targ v(vcm_on_large) val={vdd/2} rise=1 td=170n
+.meas tran large_gap_fall_d1 trig v(xlarge.gnv) val={vdd/2} fall=1 td=95n targ v(vcm_on_large) val={vdd/2} rise=1 td=95n
 .meas tran large_dead_fall_d1 param='large_gap_fall_d1/1p'
 
-* charge from REF while BOT goes from VCM to REF
-.meas tran small_charge_ref integ i(vref_small) from=30n to=45n
-.meas tran small_q_ref param='-small_charge_ref/1f'
-.meas tran small_q_ref_unit param='small_q_ref/8'
-.meas tran large_charge_ref integ i(vref_large) from=30n to=45n
-.meas tran large_q_ref param='-large_charge_ref/1f'
-.meas tran large_q_ref_unit param='large_q_ref/872'
+* charge drawn from REF, small cell
+.meas tran small_charge_rise_d0 integ i(vref_small) from=5n to=15n
+.meas tran small_q_ref_rise_d0 param='-small_charge_rise_d0/1f'
+.meas tran small_charge_fall_d0 integ i(vref_small) from=25n to=35n
+.meas tran small_q_ref_fall_d0 param='-small_charge_fall_d0/1f'
+.meas tran small_charge_rise_d1 integ i(vref_small) from=75n to=85n
+.meas tran small_q_ref_rise_d1 param='-small_charge_rise_d1/1f'
+.meas tran small_charge_fall_d1 integ i(vref_small) from=95n to=105n
+.meas tran small_q_ref_fall_d1 param='-small_charge_fall_d1/1f'
+.meas tran small_q_ref_unit param='small_q_ref_rise_d0/8'
+
+* charge drawn from REF, large cell
+.meas tran large_charge_rise_d0 integ i(vref_large) from=5n to=15n
+.meas tran large_q_ref_rise_d0 param='-large_charge_rise_d0/1f'
+.meas tran large_charge_fall_d0 integ i(vref_large) from=25n to=35n
+.meas tran large_q_ref_fall_d0 param='-large_charge_fall_d0/1f'
+.meas tran large_charge_rise_d1 integ i(vref_large) from=75n to=85n
+.meas tran large_q_ref_rise_d1 param='-large_charge_rise_d1/1f'
+.meas tran large_charge_fall_d1 integ i(vref_large) from=95n to=105n
+.meas tran large_q_ref_fall_d1 param='-large_charge_fall_d1/1f'
+.meas tran large_q_ref_unit param='large_q_ref_rise_d0/872'
+
+* summaries over both cells
+.meas tran dead_min param='min(min(min(small_dead_rise_d0, small_dead_fall_d0), min(small_dead_rise_d1, small_dead_fall_d1)), min(min(large_dead_rise_d0, large_dead_fall_d0), min(large_dead_rise_d1, large_dead_fall_d1)))'
+.meas tran tau_vcm_max param='max(max(small_tau_vcm_from_ref, small_tau_vcm_from_vss), max(large_tau_vcm_from_ref, large_tau_vcm_from_vss))'
 
 .end

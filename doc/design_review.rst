@@ -108,7 +108,7 @@ First review
      - 1,602 switch cells make a transient take 14 to 42 minutes
      - high
      - 28 switch cells, and the settle reference runs in the same
-       transient. A switch cell of 109 fingers has 470 transistors
+       transient. A switch cell of 109 fingers has 494 transistor fingers
      - switch testbench time in ``signoff run``. The settle bench is not
        built yet (pending: cdac12:spec:settle_c*)
    * - 12
