@@ -238,34 +238,33 @@ proc gledac::cells::left_strap {rows} {
 
 # cells
 
-proc gledac::cells::unit {} {
-    grid {{{unit TOP}}}
+# a leaf cell: its grid, the top plate port on the first MIM, the
+# bottom-plate port on its pad where there is one, and VSS on the frame
+proc gledac::cells::leaf {rows top bottom} {
+    grid $rows
     variable site
     dict with site {}
-    port_label TOP m6 [mim_box 0 0]
-    port_label BOT m3 $pad3
+    port_label $top m6 [mim_box 0 0]
+    if {$bottom ne ""} {
+        port_label $bottom m3 $pad3
+    }
     port_label VSS m4 [list 0 0 $frame_side $pitch_y]
+}
+
+proc gledac::cells::unit {} {
+    leaf {{{unit TOP}}} TOP BOT
 }
 
 proc gledac::cells::dummy {} {
-    grid {{{dummy VSS}}}
-    variable site
-    dict with site {}
-    port_label VSS m6 [mim_box 0 0]
-    port_label VSS m4 [list 0 0 $frame_side $pitch_y]
+    leaf {{{dummy VSS}}} VSS ""
 }
 
 proc gledac::cells::bridge {} {
-    grid {
-        {{bridge LTOP} {bridge LTOP}}
-        {{bridge LTOP} {bridge LTOP}}
-    }
     join_pads 0 0 1 1
-    variable site
-    dict with site {}
-    port_label LTOP m6 [mim_box 0 0]
-    port_label TOP m3 $pad3
-    port_label VSS m4 [list 0 0 $frame_side $pitch_y]
+    leaf {
+        {{bridge LTOP} {bridge LTOP}}
+        {{bridge LTOP} {bridge LTOP}}
+    } LTOP TOP
 }
 
 # 3 by 3 units on TOP, a bridge unit on LTOP, and a dummy ring two
