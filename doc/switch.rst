@@ -882,6 +882,38 @@ at the last finger against the on-coming gate at the label.
 The worst pair has at most 2.3 ps less dead time than the label, so
 the interlock holds across every finger of ``cdac_sw109``.
 
+Planted fault
+-------------
+
+``tests/faults/switch_no_interlock.patch`` gives the two NANDs of the REF
+and VSS paths S as their third input in place of GPT, in the layout and
+the schematic alike, so that these paths no longer wait for the
+transmission gate to turn off. The faults check of ``signoff run``
+applies it to a copy and expects the row switch_dead_time to fail. A
+``signoff sim signoff/cdac12.toml switch`` on such a copy (extracted,
+2026-12-24) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dead_min
+     - least rising-edge dead time, ``cdac_sw1``
+   * - tt
+     - -90.9 ps
+     - 15.6 ps
+   * - ss_cold
+     - -128.0 ps
+     - 35.5 ps
+   * - ff_hot
+     - -62.6 ps
+     - 20.8 ps
+
+Without the interlock the small cell still breaks before it makes,
+because its gate nets are lightly loaded, while ``cdac_sw109`` overlaps
+by up to 128 ps. The feedback from the driven gate nets is what keeps
+the order at the largest finger count.
+
 Area
 ----
 
