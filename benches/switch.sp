@@ -129,7 +129,10 @@ bvcm_on_large vcm_on_large 0 v=max(v(xlarge.gnt), {vdd}-v(xlarge.gpt))
 .meas tran large_q_ref_unit param='large_q_ref_rise_d0/872'
 
 * summaries over both cells
-.meas tran dead_min param='min(min(min(small_dead_rise_d0, small_dead_fall_d0), min(small_dead_rise_d1, small_dead_fall_d1)), min(min(large_dead_rise_d0, large_dead_fall_d0), min(large_dead_rise_d1, large_dead_fall_d1)))'
-.meas tran tau_vcm_max param='max(max(small_tau_vcm_from_ref, small_tau_vcm_from_vss), max(large_tau_vcm_from_ref, large_tau_vcm_from_vss))'
+* ngspice reads a failed measure as 1 when it is the first argument of
+* min or max, so the sum of all inputs is added at zero weight: a sum
+* with a failed term fails, and so does the summary
+.meas tran dead_min param='min(min(min(small_dead_rise_d0, small_dead_fall_d0), min(small_dead_rise_d1, small_dead_fall_d1)), min(min(large_dead_rise_d0, large_dead_fall_d0), min(large_dead_rise_d1, large_dead_fall_d1))) + 0*(small_dead_rise_d0+small_dead_fall_d0+small_dead_rise_d1+small_dead_fall_d1+large_dead_rise_d0+large_dead_fall_d0+large_dead_rise_d1+large_dead_fall_d1)'
+.meas tran tau_vcm_max param='max(max(small_tau_vcm_from_ref, small_tau_vcm_from_vss), max(large_tau_vcm_from_ref, large_tau_vcm_from_vss)) + 0*(small_tau_vcm_from_ref+small_tau_vcm_from_vss+large_tau_vcm_from_ref+large_tau_vcm_from_vss)'
 
 .end

@@ -436,9 +436,12 @@ both cells and have no prefix.
 The spec rows ``switch_dead_time`` and ``switch_tau`` of
 signoff/cdac12.toml judge the two summaries. If a crossing is not found,
 its measurement fails, and signoff voids a run in which another line
-uses a failed measurement. Note that ngspice alone still prints both
-summaries in that case, with the failed figure taken as 1, so a log of
-a run by hand must be read for ``failed`` first.
+uses a failed measurement. ngspice alone reads a failed measurement as 1
+where it is the first argument of min or max, so each summary also adds
+the sum of its inputs at zero weight. A sum with a failed term fails,
+and the summary then fails too, in a run by hand as well.
+tests/bench.test runs the two summary lines of the deck on planted
+values, with the extreme in every position and with a failed input.
 
 At tt a copy of the testbench with a step limit of 2 ps changes the dead
 times by less than 1 ps and every other figure by less than 0.3 percent,
