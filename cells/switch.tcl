@@ -11,8 +11,9 @@ namespace eval gledac::switch {
         nwell   4.50 \
     ]
 
-    # finger rows: active, gate bus (poly), bus strap (metal1), the side
-    # of the bus, contact rows and the via to the BOT sheet on drain columns
+    # finger rows: active, gate bus (poly) and its metal1 strap, contact
+    # rows of the source and drain columns, the via from each drain column
+    # to the BOT sheet, the height the source columns run to, the gate net
     variable rows [dict create \
         vss {type n active {1.00 2.00} bus {2.18 2.48} strap {2.20 2.46} \
              contacts {1.07 1.41 1.75} drain {1.07 1.41} via 1.70 source_to 0.00 gate GNV} \
@@ -44,11 +45,22 @@ proc gledac::switch::rect {type x0 y0 x1 y1} {
     gledac::cells::rect $type $x0 $y0 $x1 $y1
 }
 
+# a horizontal band from x0 to x1 over the heights y0 y1 of span
+proc gledac::switch::band {type x0 x1 span} {
+    lassign $span y0 y1
+    rect $type $x0 $y0 $x1 $y1
+}
+
+proc gledac::switch::band_port {name type x0 x1 span} {
+    lassign $span y0 y1
+    gledac::cells::port_label $name $type [list $x0 $y0 $x1 $y1]
+}
+
 proc gledac::switch::square {type x y half} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# metal2 via at x y, with its metal1 and metal2 landings
+# via1 at x y, with its metal1 and metal2 landings
 proc gledac::switch::via1 {x y} {
     rect m1 [expr {$x - 0.11}] [expr {$y - 0.145}] [expr {$x + 0.11}] [expr {$y + 0.145}]
     rect m2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
@@ -62,16 +74,12 @@ proc gledac::switch::contacts {type x bottoms} {
     }
 }
 
-# a strip of transistors with shared diffusion: gates between
-# neighbouring contact columns, the channel painted as the fet type
+# diffusion of a row of transistors, from the first contact column to
+# the last
 proc gledac::switch::strip {type columns active} {
     lassign $active y0 y1
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set fet [expr {$type eq "n" ? "nfet" : "pfet"}]
-    set x0 [expr {[lindex $columns 0] - 0.15}]
-    set x1 [expr {[lindex $columns end] + 0.15}]
-    rect $diff $x0 $y0 $x1 $y1
-    return [list $fet $y0 $y1]
+    rect $diff [expr {[lindex $columns 0] - 0.15}] $y0 [expr {[lindex $columns end] + 0.15}] $y1
 }
 
 proc gledac::switch::gate {fet x y0 y1 poly0 poly1} {
@@ -79,7 +87,7 @@ proc gledac::switch::gate {fet x y0 y1 poly0 poly1} {
     rect $fet [expr {$x - 0.065}] $y0 [expr {$x + 0.065}] $y1
 }
 
-# poly contact below a via on a metal2 track at y
+# poly contact just above the via that joins a gate to its metal2 track at y
 proc gledac::switch::gate_pin {x y} {
     set pc [expr {$y + 0.26}]
     rect poly [expr {$x - 0.15}] [expr {$pc - 0.15}] [expr {$x + 0.15}] [expr {$pc + 0.15}]
@@ -93,8 +101,8 @@ proc gledac::switch::rails {x0 x1} {
     variable rails
     variable height
     dict with rails {}
-    rect m1 $x0 {*}[lrange $vss 0 0] $x1 [lindex $vss 1]
-    rect m1 $x0 [lindex $vdd 0] $x1 [lindex $vdd 1]
+    band m1 $x0 $x1 $vss
+    band m1 $x0 $x1 $vdd
     rect nwell $x0 $nwell $x1 $height
     rect psd [expr {$x0 + 0.3}] [lindex $ptap 0] [expr {$x1 - 0.3}] [lindex $ptap 1]
     rect nsd [expr {$x0 + 0.3}] [lindex $ntap 0] [expr {$x1 - 0.3}] [lindex $ntap 1]
@@ -104,7 +112,7 @@ proc gledac::switch::rails {x0 x1} {
     }
 }
 
-# Decoder gates as lists of slots, half a slot pitch apart: c for a
+# Decoder gates as lists of slots, one slot pitch apart: c for a
 # contact column {c n_net p_net}, g for a gate {g input}, b for a break.
 # A net of "-" has no contact there (inside a series stack).
 proc gledac::switch::inverter {in out fingers} {
@@ -298,9 +306,9 @@ proc gledac::switch::fingers {x0 count} {
         }
     }
 
-    rect m1 [expr {$left - 0.13}] {*}[lrange $vcm_rail 0 0] [expr {$right + 0.13}] [lindex $vcm_rail 1]
-    rect m1 [expr {$left - 0.13}] {*}[lrange $ref_rail 0 0] [expr {$right + 0.13}] [lindex $ref_rail 1]
-    rect m2 [expr {$left - 0.15}] {*}[lrange $bot_sheet 0 0] [expr {$right + 0.15}] [lindex $bot_sheet 1]
+    band m1 [expr {$left - 0.13}] [expr {$right + 0.13}] $vcm_rail
+    band m1 [expr {$left - 0.13}] [expr {$right + 0.13}] $ref_rail
+    band m2 [expr {$left - 0.15}] [expr {$right + 0.15}] $bot_sheet
     return [list $left $right [lindex $gates end]]
 }
 
@@ -352,10 +360,10 @@ proc gledac::switch::draw {count} {
         set x [lindex [lsort -real [dict get $pins $net]] 0]
         gledac::cells::port_label $net m2 [list [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
     }
-    gledac::cells::port_label BOT m2 [list $left [lindex $bot_sheet 0] [expr {$left + 0.5}] [lindex $bot_sheet 1]]
-    gledac::cells::port_label REF m1 [list $left {*}[lrange $ref_rail 0 0] [expr {$left + 0.5}] [lindex $ref_rail 1]]
-    gledac::cells::port_label VCM m1 [list $left {*}[lrange $vcm_rail 0 0] [expr {$left + 0.5}] [lindex $vcm_rail 1]]
-    lassign [dict get $rails vss] v0 v1
-    gledac::cells::port_label VSS m1 [list 0.0 $v0 0.5 $v1]
-    gledac::cells::port_label VDD m1 [list 0.0 {*}[lrange [dict get $rails vdd] 0 0] 0.5 [lindex [dict get $rails vdd] 1]]
+    set label_end [expr {$left + 0.5}]
+    band_port BOT m2 $left $label_end $bot_sheet
+    band_port REF m1 $left $label_end $ref_rail
+    band_port VCM m1 $left $label_end $vcm_rail
+    band_port VSS m1 0.0 0.5 [dict get $rails vss]
+    band_port VDD m1 0.0 0.5 [dict get $rails vdd]
 }
