@@ -203,3 +203,19 @@ Found during the work
      - the tiler balances edge units among the capacitors or rings the
        active units with MIMs of the same top net (doc/cells.rst)
      - not built yet (pending: gledac:build)
+   * - 5
+     - the REF and VSS paths of the switch are not interlocked with each
+       other, so a change of D while S is high could join REF and VSS
+       through BOT for a moment
+     - medium
+     - D must be stable from before S rises until after S falls, as the
+       SAR logic sets each decision before its S (doc/switch.rst, Operation)
+     - not simulated. The SAR logic is not built yet (pending: sarlogic)
+   * - 6
+     - ngspice reads a failed measurement as 1 where it is the first
+       argument of min or max, so a summary figure could print a value
+       although one of its inputs was not found
+     - medium
+     - each summary of the switch testbench adds the sum of its inputs
+       at zero weight, so that it fails with any failed input
+     - tests/bench.test

@@ -22,7 +22,8 @@ Ports
      - low holds BOT at VCM, high connects BOT as D selects
    * - D
      - input
-     - decision, low selects REF and high selects VSS
+     - decision, low selects REF and high selects VSS. It must not change
+       while S is high
    * - BOT
      - inout
      - bottom plates of the capacitor
