@@ -359,6 +359,10 @@ REF is vdd, VCM is vdd/2, and each cell has its own REF source. S and D
 have edges of 50 ps. The transient runs for 140 ns with a step limit of
 10 ps on one thread. A corner takes about 2.5 minutes on the schematic
 netlists and 5 to 6 minutes on the extracted ones with wire resistance.
+In a whole ``.ci/run`` of a fresh clone held to two cores (taskset),
+the spec check with this testbench at three corners took 636 s, the
+faults check 935 s and the whole run 26 minutes. The bench carries a
+limit of 20 minutes a run.
 
 .. list-table::
    :header-rows: 1
