@@ -6,27 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set auto_path [linsert $auto_path 0 [file join $root lib]]
 package require gledac
 
-# run bin/gledac in its own tclsh, return exit code, stdout and stderr
-proc run {args} {
-    global root
-    lassign [chan pipe] reader writer
-    set code [catch {
-        exec [info nameofexecutable] [file join $root bin gledac] {*}$args 2>@ $writer
-    } output options]
-    close $writer
-    set errors [read -nonewline $reader]
-    close $reader
-
-    set status 0
-    if {$code} {
-        lassign [dict get $options -errorcode] class process status
-        if {$class ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    list $status $output $errors
-}
+source [file join $root tests helpers.tcl]
 
 proc describe {args} {
     ::gledac::redundancy::describe {*}$args

@@ -14,6 +14,24 @@ namespace eval ::gledac {
 
 Prints N, M, p, W, z0, OR, OR_EQ16 and q of the unified description in
 the thesis on SAR ADCs with digital redundancy, section 3.1.}
+    dict set usage split {usage: gledac split -p {p_1 ... p_M} -msb m-1 -k k -cx px|auto ?-cp units? ?-r R? ?-points count?
+
+  -p       capacitor scale factors in unit capacitors, p_1 = 2^(N-1)
+  -msb     capacitors in the MSB array, m - 1, from 1 to M - 2
+  -k       scale factor of the LSB array, greater than 1
+  -cx      limiting capacitor as px (Cx = k px units), or auto
+  -cp      extracted capacitance of LTOP to ground in units, for the trim
+  -r       reference R of the excursion study in volts (default 1.32)
+  -points  inputs of the excursion and energy sweeps (default 4001)
+
+Prints the split array of the thesis on SAR ADCs with digital
+redundancy, sections 5.1 to 5.3: the capacitors, Cs, mu, rho, k_t, z0
+and OR, the LSB node excursion from a charge model of the array as
+wired (Cx and C0 at VCM, top-plate sampling), with ideal decisions and
+with comparator errors of up to 65 percent of each q_i, the bounds of
+eq. (44) and (45), the switching energy per side, and the LTOP trim.
+With -cx auto, px is the smallest that keeps both LSB nodes within
+-0.2 V to 1.4 V, raised until Cs is a whole number of bridge units.}
 }
 
 proc ::gledac::usage {} {
@@ -128,6 +146,102 @@ proc ::gledac::command::weights {arguments} {
             set value "{$value}"
         }
         ::gledac::print $name $value
+    }
+}
+
+proc ::gledac::command::split {arguments} {
+    set values [::gledac::options $arguments {-p -msb -k -cx} {-cp {} -r 1.32 -points 4001}]
+    set p [dict get $values -p]
+    if {![string is list $p] || [llength $p] < 3} {
+        ::gledac::fail "-p must be a list of at least 3 scale factors, got \"$p\""
+    }
+    set i 0
+    set previous {}
+    foreach value $p {
+        incr i
+        set value [::gledac::integer p_$i $value]
+        if {$value < 1} {
+            ::gledac::fail "p_$i must be a positive integer, got $value"
+        }
+        if {$previous ne "" && $i < [llength $p] && $value >= $previous} {
+            ::gledac::fail "p must decrease from p_1 to p_(M-1), but p_$i = $value follows $previous"
+        }
+        set previous $value
+    }
+    set msb [::gledac::integer -msb [dict get $values -msb]]
+    set k [::gledac::integer -k [dict get $values -k]]
+    set R [dict get $values -r]
+    if {![string is double -strict $R] || $R <= 0} {
+        ::gledac::fail "-r must be a positive number of volts, got \"$R\""
+    }
+    set points [::gledac::integer -points [dict get $values -points]]
+    if {$points < 2} {
+        ::gledac::fail "-points must be at least 2, got $points"
+    }
+    set cx [dict get $values -cx]
+
+    if {$cx eq "auto"} {
+        lassign [::gledac::split::choose $p $msb $k $R $points] px least
+    } else {
+        set px [::gledac::integer -cx $cx]
+        set least {}
+    }
+    set sizes [::gledac::split::sizes $p $msb $k $px]
+    dict with sizes {}
+    # the trim is checked before the long sweeps, so a bad -cp fails at once
+    set cp [dict get $values -cp]
+    if {$cp ne ""} {
+        lassign [::gledac::split::trim $sizes $cp] trimmed change residual
+    }
+
+    foreach name {N M m k} {
+        ::gledac::print $name [set $name]
+    }
+    ::gledac::print C "{$C}"
+    ::gledac::print C0 $C0
+    ::gledac::print px $px
+    if {$least ne ""} {
+        ::gledac::print PX_LEAST $least
+    }
+    ::gledac::print Cx $Cx
+    ::gledac::print Cs [format %.2f $Cs]
+    ::gledac::print BRIDGE_UNITS [format %.2f [expr {$Cs / $k}]]
+    ::gledac::print mu [format %.6f $mu]
+    ::gledac::print rho [format %.6f $rho]
+    ::gledac::print k_t [format %.6f $k_t]
+    ::gledac::print z0 $z0
+    ::gledac::print OR $OR
+    lassign [::gledac::split::bounds $sizes] bound exact exact_cs
+    ::gledac::print PX_EQ45 [format %.2f $bound]
+    ::gledac::print PX_EQ44 [format %.2f $exact]
+    ::gledac::print CS_EQ44 [format %.2f $exact_cs]
+
+    ::gledac::print R [format %.4g $R]
+    ::gledac::print VCM [format %.4g [expr {$R / 2.0}]]
+    lassign [::gledac::split::excursion $sizes $R $points 0] high low
+    ::gledac::print VLSB_MAX_IDEAL [format %.4f [lindex $high 0]]
+    ::gledac::print VLSB_MIN_IDEAL [format %.4f [lindex $low 0]]
+    lassign [::gledac::split::excursion $sizes $R $points 1] high low
+    ::gledac::print VLSB_MAX [format %.4f [lindex $high 0]]
+    ::gledac::print VLSB_MIN [format %.4f [lindex $low 0]]
+    lassign $high node x cycle decisions
+    ::gledac::print WORST_X [format %.6f $x]
+    ::gledac::print WORST_COMPARISON $cycle
+    ::gledac::print WORST_D "{$decisions}"
+    ::gledac::print EQ34_GAP [format %.3e [::gledac::split::compare34 $sizes $R $points]]
+    set plain_cx [::gledac::split::sizes $p $msb $k 0]
+    ::gledac::print EQ34_GAP_CX0 [format %.3e [::gledac::split::compare34 $plain_cx $R $points]]
+
+    lassign [::gledac::split::energy $sizes $points] positive negative
+    ::gledac::print E_CR2 [format %.2f $positive]
+    ::gledac::print E_CR2_BOTH [format %.2f [expr {$positive + $negative}]]
+
+    if {$cp ne ""} {
+        ::gledac::print CP $cp
+        ::gledac::print C0_CX [expr {$C0 + $Cx}]
+        ::gledac::print C0_CX_TRIMMED $trimmed
+        ::gledac::print TRIM $change
+        ::gledac::print TRIM_RESIDUAL [format %.3f $residual]
     }
 }
 

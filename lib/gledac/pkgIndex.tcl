@@ -1,4 +1,5 @@
 package ifneeded gledac 0.1 [list apply {{dir} {
     source [file join $dir gledac.tcl]
     source [file join $dir redundancy.tcl]
+    source [file join $dir split.tcl]
 }} $dir]
