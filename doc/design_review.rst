@@ -48,7 +48,9 @@ First review
      - ``gledac split`` sizes Cx with a charge model of the array as
        wired over every decision path with errors within 65 percent of
        q, and the excursion bench forces the worst path
-     - not built yet (pending: gledac:split, cdac12:spec:lsb_node_m*)
+     - tests/split.test (split-2.*, split-3.*, the charge model with
+       comparator errors picks px = 39). The excursion bench is not
+       built yet (pending: cdac12:spec:lsb_node_m*)
    * - 4
      - one bridge unit short does not fail DNL (true DNL 0.99 LSB),
        while INL reads 3 LSB
@@ -62,7 +64,10 @@ First review
      - high
      - the fault patch drops one bridge unit after the trim, and the
        trim may move C0 + Cx only as far as the Cp budget explains
-     - not built yet (pending: gledac:lsb_parasitic_trim)
+     - ``gledac split -cp`` refuses a trim past 30 units
+       (tests/split.test, split-5.*). The trim view and the fault are
+       not built yet (pending: gledac:lsb_parasitic_trim,
+       gledac:fault:bridge_one_unit_short)
    * - 6
      - a bridge cell's Metal5 beside an LSB cell couples to TOP past the
        bridge (0.4 to 0.5 LSB per edge)
@@ -77,7 +82,8 @@ First review
      - medium
      - the noise bench samples with trnoise on the sampling resistors
        over a fixed count of seeded runs
-     - not built yet (pending: gledac:noise, cdac12:spec:ktc_noise)
+     - tests/noise.test (noise-1.*, kT/C by hand). The noise bench is
+       not built yet (pending: cdac12:spec:ktc_noise)
    * - 8
      - resistance extraction of about 8,500 MIMs may not fit the CI
        budget
@@ -90,7 +96,7 @@ First review
      - low
      - tests hold eq. (45) to px > 135 and print the exact solve beside
        the thesis value
-     - not built yet (pending: gledac:split)
+     - tests/split.test (split-1.3, split-1.4)
    * - 10
      - a switch cell per few units takes at least 64,000 um2, and with
        the capacitor sites passes 0.1 mm2
@@ -101,9 +107,10 @@ First review
        15,240 um2, which leaves about 9,400 um2 for routing
        (doc/switch.rst)
      - ``cdac_sw1`` and ``cdac_sw109`` in ``signoff run`` (DRC, LVS,
-       extraction, the switch testbench). The area estimate and its
-       refusal past 100,000 um2 are part of ``gledac build`` (pending:
-       gledac:build, cdac12:spec:area)
+       extraction, the switch testbench). ``gledac noise`` estimates
+       96,930 um2 with 5 um routing channels and refuses an estimate past
+       100,000 um2 (tests/noise.test, noise-4.*). The tiled array is not
+       built yet (pending: gledac:build, cdac12:spec:area)
    * - 11
      - 1,602 switch cells make a transient take 14 to 42 minutes
      - high
@@ -119,15 +126,18 @@ First review
        measures 0.097 fF/um for an LTOP edge beside dummies at 1.65 um,
        close to the plan's 0.082 fF/um, so the dummies beside LTOP must
        change (doc/cells.rst)
-     - not built yet (pending: gledac:build, gledac:lsb_parasitic_trim)
+     - ``gledac split -cp`` takes the trim range of 30 units
+       (tests/split.test, split-5.2, split-5.3). The tiler is not built
+       yet (pending: gledac:build, gledac:lsb_parasitic_trim)
    * - 13
      - eq. (19) counts one side, so a check against it on cdac12 is off
        by 1.7 to 3.4 times
      - medium
      - e_cr2 is per side, and the hand value comes from a charge model
-       of the array as wired
-     - not built yet. The energy bench is not written, and
-       switching_energy is a stretch row that signoff prints as not
+       of the array as wired (583.84 C R^2 per side at px = 39)
+     - tests/split.test (split-4.1 holds the model to eq. (19) per side
+       and for both sides, split-4.2). The energy bench is not written,
+       and switching_energy is a stretch row that signoff prints as not
        measured
 
 Second set of cases

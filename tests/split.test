@@ -76,6 +76,15 @@ test split-2.2 {the highest and the lowest node mirror each other about VCM} -bo
     near $high $low 1e-4
 } -result 1
 
+test split-2.6 {with errors the node reaches about 1.422 V at px = 18, as in the review's model} -body {
+    set sizes [::gledac::split::sizes $cdac12 3 4 18]
+    near [lindex [::gledac::split::excursion $sizes 1.32 4001 1] 0 0] 1.422 0.002
+} -result 1
+
+test split-2.7 {with ideal decisions the lowest node mirrors the highest} -body {
+    near [expr {[dict get $plain VLSB_MAX_IDEAL] - 0.66}] [expr {0.66 - [dict get $plain VLSB_MIN_IDEAL]}] 1e-4
+} -result 1
+
 test split-2.3 {comparator errors drive the node further than ideal decisions} -body {
     expr {[dict get $plain VLSB_MAX] > [dict get $plain VLSB_MAX_IDEAL] + 0.02}
 } -result 1

@@ -32,6 +32,22 @@ with comparator errors of up to 65 percent of each q_i, the bounds of
 eq. (44) and (45), the switching energy per side, and the LTOP trim.
 With -cx auto, px is the smallest that keeps both LSB nodes within
 -0.2 V to 1.4 V, raised until Cs is a whole number of bridge units.}
+    dict set usage noise {usage: gledac noise -vref R -ktc Xlsb ?-temp C? ?-yield Y? ?-rate E? ?-cycle T? ?-channel W? ?-p {...} -msb m-1 -k k -cx px?
+
+  -vref     reference in volts; one LSB is 2 vref / 2^N
+  -ktc      largest sampled kT/C noise, differential, as a fraction of an
+            LSB followed by lsb (for example 0.3lsb)
+  -temp     temperature of the kT/C bound in C (default 125)
+  -yield    share of Monte Carlo runs with DNL within 1 LSB (default 0.9)
+  -rate     decision errors past the redundancy per conversion (default 1e-6)
+  -cycle    conversion cycle in seconds (default 50e-9)
+  -channel  routing channel beside each row of switches in um (default 5)
+  -p -msb -k -cx  the split array as for gledac split (default cdac12, px 39)
+
+Sizes the cap_cmim unit from the largest of the kT/C, matching and kit
+bounds, estimates the area of the array with its dummies, switches and
+routing channels, refuses an estimate past 100,000 um2, and sizes the
+trnoise source of a behavioural comparator.}
 }
 
 proc ::gledac::usage {} {
@@ -242,6 +258,89 @@ proc ::gledac::command::split {arguments} {
         ::gledac::print C0_CX_TRIMMED $trimmed
         ::gledac::print TRIM $change
         ::gledac::print TRIM_RESIDUAL [format %.3f $residual]
+    }
+}
+
+# a positive number from user text
+proc ::gledac::positive {label value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$label must be a positive number, got \"$value\""
+    }
+    expr {double($value)}
+}
+
+proc ::gledac::command::noise {arguments} {
+    set values [::gledac::options $arguments {-vref -ktc} {
+        -temp 125 -yield 0.9 -rate 1e-6 -cycle 50e-9 -channel 5
+        -p {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1} -msb 3 -k 4 -cx 39
+    }]
+    set vref [::gledac::positive -vref [dict get $values -vref]]
+    if {![regexp {^([0-9.eE+-]+)lsb$} [dict get $values -ktc] -> ktc]} {
+        ::gledac::fail "-ktc must be a fraction of an LSB such as 0.3lsb, got \"[dict get $values -ktc]\""
+    }
+    set ktc [::gledac::positive -ktc $ktc]
+    set temp [dict get $values -temp]
+    if {![string is double -strict $temp] || $temp <= -273.15} {
+        ::gledac::fail "-temp must be a temperature in C above -273.15, got \"$temp\""
+    }
+    set yield [::gledac::positive -yield [dict get $values -yield]]
+    if {$yield >= 1} {
+        ::gledac::fail "-yield must lie between 0 and 1, got $yield"
+    }
+    set rate [::gledac::positive -rate [dict get $values -rate]]
+    set cycle [::gledac::positive -cycle [dict get $values -cycle]]
+    set channel [dict get $values -channel]
+    if {![string is double -strict $channel] || $channel < 0} {
+        ::gledac::fail "-channel must be a width in um of at least 0, got \"$channel\""
+    }
+    set sizes [::gledac::split::sizes [dict get $values -p] \
+        [::gledac::integer -msb [dict get $values -msb]] \
+        [::gledac::integer -k [dict get $values -k]] \
+        [::gledac::integer -cx [dict get $values -cx]]]
+
+    set unit [::gledac::noise::unit $sizes $vref $ktc $temp $yield]
+    set area [::gledac::noise::area $sizes [dict get $unit side] $channel]
+    set comparator [::gledac::noise::trnoise $sizes $vref $rate $cycle]
+
+    ::gledac::print VREF $vref
+    ::gledac::print LSB [format %.4e [dict get $unit lsb]]
+    ::gledac::print CT_UNITS [format %.1f [dict get $unit ct_units]]
+    ::gledac::print CT_LEAST [format %.4e [dict get $unit ct_least]]
+    ::gledac::print UNIT_KTC_FF [format %.4f [dict get $unit unit_ktc]]
+    ::gledac::print SIDE_KTC [format %.4f [dict get $unit side_ktc]]
+    ::gledac::print SIGMA_UNIT_MAX [format %.5f [dict get $unit sigma_unit]]
+    ::gledac::print AREA_MATCH [format %.4f [dict get $unit area_match]]
+    ::gledac::print SIDE_MATCH [format %.4f [dict get $unit side_match]]
+    ::gledac::print SIGMA_UNIT [format %.6f [dict get $unit sigma_at_side]]
+    ::gledac::print DNL_SIGMA [format %.4f [dict get $unit dnl_sigma]]
+    ::gledac::print SIDE_KIT [format %.4f [dict get $unit side_kit]]
+    ::gledac::print BOUND [dict get $unit bound]
+    ::gledac::print UNIT_SIDE [format %.2f [dict get $unit side]]
+    ::gledac::print UNIT_FF [format %.4f [dict get $unit unit_c]]
+    ::gledac::print KTC_LSB [format %.4f [dict get $unit noise_lsb]]
+    set units [expr {[tcl::mathop::+ {*}[dict get $sizes C]] + [dict get $sizes C0] \
+        + [dict get $sizes Cx] + [dict get $sizes Cs]}]
+    ::gledac::print C_SIDE_PF [format %.4f [expr {$units * [dict get $unit unit_c] / 1000.0}]]
+    ::gledac::print CT_PF [format %.4f [expr {[dict get $unit ct_units] * [dict get $unit unit_c] / 1000.0}]]
+
+    ::gledac::print ACTIVE_UNITS [dict get $area active]
+    ::gledac::print SITES [dict get $area sites]
+    ::gledac::print SITE_UM2 [format %.4f [dict get $area site]]
+    ::gledac::print SITE_AREA [format %.0f [dict get $area site_area]]
+    ::gledac::print FINGERS "{[dict get $area fingers]}"
+    ::gledac::print SWITCH_AREA [format %.0f [dict get $area switch_area]]
+    ::gledac::print CHANNEL_AREA [format %.0f [dict get $area channel_area]]
+    ::gledac::print AREA [format %.0f [dict get $area area]]
+
+    ::gledac::print TRNOISE_RMS [format %.4e [dict get $comparator rms]]
+    ::gledac::print TRNOISE_STEP [format %.4e [dict get $comparator step]]
+    set assumption [format "%d comparisons with q_i > 0 keep 0.75 q_i LSB each after settling, the least %g LSB. Gaussian noise of %.4f LSB rms passes it in any of them less than %g times per conversion. The source steps every %g s, far below the cycle of %g s, so each decision sees its own sample." \
+        [dict get $comparator comparisons] [dict get $comparator least] \
+        [dict get $comparator sigma_lsb] $rate [dict get $comparator step] $cycle]
+    ::gledac::print TRNOISE_ASSUMPTION "{$assumption}"
+
+    if {[dict get $area area] > $::gledac::noise::area_limit} {
+        ::gledac::fail "the array estimate of [format %.0f [dict get $area area]] um2 is past [format %.0f $::gledac::noise::area_limit] um2"
     }
 }
 

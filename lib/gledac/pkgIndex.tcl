@@ -2,4 +2,5 @@ package ifneeded gledac 0.1 [list apply {{dir} {
     source [file join $dir gledac.tcl]
     source [file join $dir redundancy.tcl]
     source [file join $dir split.tcl]
+    source [file join $dir noise.tcl]
 }} $dir]

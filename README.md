@@ -11,6 +11,8 @@ The array is not tiled yet. The capacitor leaf cells (doc/cells.rst) and the bot
 | `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds, and writes the switch schematics to build/spice |
 | `make test` | builds, runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/cdac12.toml` |
 | `bin/gledac weights -n N -m M -p {...}` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
+| `bin/gledac split -p {...} -msb 3 -k 4 -cx auto` | sizes the split array, its LSB excursion, Cx, the switching energy and the LTOP trim (sections 5.1 to 5.3, doc/sizing.rst) |
+| `bin/gledac noise -vref 1.2 -ktc 0.3lsb` | sizes the unit capacitor, estimates the area of the array and sizes the comparator noise of the benches (doc/sizing.rst) |
 
 For example, `bin/gledac weights -n 12 -m 15 -p {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1}` prints the weights of `cdac12`.
 
