@@ -169,4 +169,8 @@ test noise-6.6 {a temperature below absolute zero is refused} -body {
     lindex [run noise -vref 1.2 -ktc 0.3lsb -temp -300] 2
 } -result {gledac: -temp must be a temperature in C above -273.15, got "-300"}
 
+test noise-6.7 {a p with a word in it is refused} -body {
+    lindex [run noise -vref 1.2 -ktc 0.3lsb -p {2048 872 five 288 165 95 54 31 18 10 6 3 2 1 1}] 2
+} -result {gledac: p_3 must be an integer, got "five"}
+
 cleanupTests

@@ -168,22 +168,6 @@ proc ::gledac::command::weights {arguments} {
 proc ::gledac::command::split {arguments} {
     set values [::gledac::options $arguments {-p -msb -k -cx} {-cp {} -r 1.32 -points 4001}]
     set p [dict get $values -p]
-    if {![string is list $p] || [llength $p] < 3} {
-        ::gledac::fail "-p must be a list of at least 3 scale factors, got \"$p\""
-    }
-    set i 0
-    set previous {}
-    foreach value $p {
-        incr i
-        set value [::gledac::integer p_$i $value]
-        if {$value < 1} {
-            ::gledac::fail "p_$i must be a positive integer, got $value"
-        }
-        if {$previous ne "" && $i < [llength $p] && $value >= $previous} {
-            ::gledac::fail "p must decrease from p_1 to p_(M-1), but p_$i = $value follows $previous"
-        }
-        set previous $value
-    }
     set msb [::gledac::integer -msb [dict get $values -msb]]
     set k [::gledac::integer -k [dict get $values -k]]
     set R [dict get $values -r]

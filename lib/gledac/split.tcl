@@ -13,6 +13,22 @@ namespace eval ::gledac::split {
 # Capacitors of the split array in units, eq. (29) and (31), and the
 # closed-form parameters of eq. (33), (35) and (40).
 proc ::gledac::split::sizes {p msb k px} {
+    if {![string is list $p] || [llength $p] < 3} {
+        ::gledac::fail "-p must be a list of at least 3 scale factors, got \"$p\""
+    }
+    set checked {}
+    foreach value $p {
+        set i [expr {[llength $checked] + 1}]
+        set value [::gledac::integer p_$i $value]
+        if {$value < 1} {
+            ::gledac::fail "p_$i must be a positive integer, got $value"
+        }
+        if {$i > 1 && $i < [llength $p] && $value >= [lindex $checked end]} {
+            ::gledac::fail "p must decrease from p_1 to p_(M-1), but p_$i = $value follows [lindex $checked end]"
+        }
+        lappend checked $value
+    }
+    set p $checked
     set M [llength $p]
     set first [lindex $p 0]
     set N 1
@@ -102,7 +118,8 @@ proc ::gledac::split::excursion {array R points errors} {
     dict with array {}
     lassign [gains $array] top lsb
     set q [dict get [::gledac::redundancy::describe $N $M $p] q]
-    set lsb_step [expr {[lindex $top end] * $R}]
+    # one LSB at the comparator: the step of C_M per unit of p_M
+    set lsb_step [expr {[lindex $top end] * $R / [lindex $p end]}]
     set bin [expr {$lsb_step / 16.0}]
     set vcm [expr {$R / 2.0}]
 
