@@ -934,5 +934,8 @@ The plan left about 40,000 um2 for the switches and their routing. With
 the measured capacitor pitch of 2.80 um by 3.05 um, the 8,834 sites take
 about 75,400 um2 (doc/cells.rst), so only about 24,600 um2 of the
 100,000 um2 remain. The switches leave about 9,400 um2 for routing the
-bottom plates, the top plates and the control lines. This is tight, and
-``gledac build`` must check it when it tiles the array.
+bottom plates, the top plates and the control lines. This is tight.
+``gledac noise`` estimates 96,930 um2 with a routing channel of 5 um
+beside each row of switches and refuses an estimate past 100,000 um2
+(doc/sizing.rst), and ``gledac build`` must check it again when it tiles
+the array.

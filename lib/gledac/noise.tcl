@@ -118,9 +118,9 @@ proc ::gledac::noise::unit {sizes vref ktc temp yield} {
         sigma_at_side $sigma_at_side dnl_sigma [expr {sqrt(2.0 * $spread) * $sigma_at_side}]
 }
 
-# Sites of one side: each of the MSB array, the LSB array (with C0 and
-# Cx) and the bridge cells on a near-square block of its own, with a
-# ring of dummies one site wide; both sides are counted.
+# Active units and sites of both sides. On each side the MSB array, the
+# LSB array (with C0 and Cx) and the bridge cells each take a
+# near-square block of their own with a ring of dummies one site wide.
 proc ::gledac::noise::sites {sizes} {
     dict with sizes {}
     set msb [tcl::mathop::+ {*}[lrange $C 0 [expr {$m - 2}]]]
