@@ -138,23 +138,17 @@ test cells-4.2 {the bridge cell is one 2 by 2 sheet on LTOP} -body {
 } -result {{{} {}} {{} {}} {{} {}} {{} {}}}
 
 # the drawing script run by Magic
+source [file join $root tests helpers.tcl]
+
+# exit code of the drawing script and the last line it wrote to stderr
 proc magic {cell} {
     global root env
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set env(CELL) $cell
-    set code [catch {
-        exec magic -dnull -noconsole -rcfile $rc [file join $root cells draw.tcl] < /dev/null 2>@1
-    } output options]
+    lassign [execute magic -dnull -noconsole -rcfile $rc [file join $root cells draw.tcl] < /dev/null] \
+        status output errors
     unset env(CELL)
-    set status 0
-    if {$code} {
-        lassign [dict get $options -errorcode] class - status
-        if {$class ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    list $status [lindex [split [string trim $output] \n] end]
+    list $status [lindex [split [string trim $errors] \n] end]
 }
 
 test cells-5.1 {Magic refuses a cell that the scripts do not draw} -setup {

@@ -1,10 +1,7 @@
-# run bin/gledac in its own tclsh, return exit code, stdout and stderr
-proc run {args} {
-    global root
+# run a program, return its exit code, stdout and stderr
+proc execute {args} {
     lassign [chan pipe] reader writer
-    set code [catch {
-        exec [info nameofexecutable] [file join $root bin gledac] {*}$args 2>@ $writer
-    } output options]
+    set code [catch {exec {*}$args 2>@ $writer} output options]
     close $writer
     set errors [read -nonewline $reader]
     close $reader
@@ -18,4 +15,10 @@ proc run {args} {
         regsub {\n?child process exited abnormally$} $output {} output
     }
     list $status $output $errors
+}
+
+# run bin/gledac in its own tclsh
+proc run {args} {
+    global root
+    execute [info nameofexecutable] [file join $root bin gledac] {*}$args
 }

@@ -5,19 +5,13 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set generator [file join $root cells switch_netlist.tcl]
 
+source [file join $root tests helpers.tcl]
+
 # run the netlist generator, return exit code and its last line of errors
 proc generate {args} {
     global generator
-    set code [catch {exec [info nameofexecutable] $generator {*}$args} output options]
-    set status 0
-    if {$code} {
-        lassign [dict get $options -errorcode] class - status
-        if {$class ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    list $status [lindex [split $output \n] end]
+    lassign [execute [info nameofexecutable] $generator {*}$args] status output errors
+    list $status [lindex [split $errors \n] end]
 }
 
 proc lines_of {path pattern} {
