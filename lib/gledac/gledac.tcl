@@ -302,8 +302,7 @@ proc ::gledac::command::noise {arguments} {
     ::gledac::print UNIT_SIDE [format %.2f [dict get $unit side]]
     ::gledac::print UNIT_FF [format %.4f [dict get $unit unit_c]]
     ::gledac::print KTC_LSB [format %.4f [dict get $unit noise_lsb]]
-    set units [expr {[tcl::mathop::+ {*}[dict get $sizes C]] + [dict get $sizes C0] \
-        + [dict get $sizes Cx] + [dict get $sizes Cs]}]
+    set units [expr {[dict get $sizes c_msb] + [dict get $sizes c_lsb] + [dict get $sizes Cs]}]
     ::gledac::print C_SIDE_PF [format %.4f [expr {$units * [dict get $unit unit_c] / 1000.0}]]
     ::gledac::print CT_PF [format %.4f [expr {[dict get $unit ct_units] * [dict get $unit unit_c] / 1000.0}]]
 

@@ -93,9 +93,7 @@ proc ::gledac::noise::unit {sizes vref ktc temp yield} {
     set unit_ktc [expr {$ct_least / $ct_units / $bcs * 1e15}]
     set side_ktc [side_of $unit_ktc]
 
-    set m_units [tcl::mathop::+ {*}[lrange $C 0 [expr {$m - 2}]]]
-    set l_units [tcl::mathop::+ {*}[lrange $C [expr {$m - 1}] end]]
-    set spread [expr {$m_units + double($l_units) / ($k * $k)}]
+    set spread [expr {$c_msb + double($c_lsb - $C0 - $Cx) / ($k * $k)}]
     set z [z_of [expr {(1.0 - $yield) / 2.0}]]
     set sigma_unit [expr {1.0 / ($z * sqrt(2.0 * $spread))}]
     set area_match [expr {pow($mismatch / $sigma_unit, 2)}]
@@ -123,12 +121,10 @@ proc ::gledac::noise::unit {sizes vref ktc temp yield} {
 # near-square block of their own with a ring of dummies one site wide.
 proc ::gledac::noise::sites {sizes} {
     dict with sizes {}
-    set msb [tcl::mathop::+ {*}[lrange $C 0 [expr {$m - 2}]]]
-    set lsb [expr {[tcl::mathop::+ {*}[lrange $C [expr {$m - 1}] end]] + $C0 + $Cx}]
     set bridge [expr {int(ceil($Cs - 1e-9))}]
     set active 0
     set total 0
-    foreach units [list $msb $lsb $bridge] {
+    foreach units [list $c_msb $c_lsb $bridge] {
         set width [expr {int(ceil(sqrt($units)))}]
         set height [expr {($units + $width - 1) / $width}]
         incr active $units
