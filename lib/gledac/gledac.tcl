@@ -148,6 +148,14 @@ proc ::gledac::integer {label value} {
     scan $value %lld
 }
 
+# a positive number from user text
+proc ::gledac::positive {label value {kind "a positive number"}} {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$label must be $kind, got \"$value\""
+    }
+    expr {double($value)}
+}
+
 proc ::gledac::print {name value} {
     puts "$name = $value"
 }
@@ -170,10 +178,7 @@ proc ::gledac::command::split {arguments} {
     set p [dict get $values -p]
     set msb [::gledac::integer -msb [dict get $values -msb]]
     set k [::gledac::integer -k [dict get $values -k]]
-    set R [dict get $values -r]
-    if {![string is double -strict $R] || $R <= 0} {
-        ::gledac::fail "-r must be a positive number of volts, got \"$R\""
-    }
+    set R [::gledac::positive -r [dict get $values -r] "a positive number of volts"]
     set points [::gledac::integer -points [dict get $values -points]]
     if {$points < 2} {
         ::gledac::fail "-points must be at least 2, got $points"
@@ -245,13 +250,6 @@ proc ::gledac::command::split {arguments} {
     }
 }
 
-# a positive number from user text
-proc ::gledac::positive {label value} {
-    if {![string is double -strict $value] || $value <= 0} {
-        fail "$label must be a positive number, got \"$value\""
-    }
-    expr {double($value)}
-}
 
 proc ::gledac::command::noise {arguments} {
     set values [::gledac::options $arguments {-vref -ktc} {
