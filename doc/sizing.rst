@@ -5,12 +5,12 @@ Sizing
 from the closed forms of the thesis on SAR ADCs with digital redundancy
 (sections 5.1 to 5.3) and from a charge model of the array as it is
 wired. The figures below come from the commands shown, run on
-2026-12-24 at the revision that holds this document.
+2026-12-25 at the revision that holds this document.
 
 Split array
 -----------
 
-``bin/gledac split -p {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1}
+``bin/gledac split -p "2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1"
 -msb 3 -k 4 -cx auto -cp 20`` prints the following.
 
 .. list-table::
@@ -41,10 +41,10 @@ Split array
      - 185.44, 135.81
      - section 5.3
    * - highest and lowest LSB node, ideal decisions
-     - 1.3611 V, -0.0411 V
+     - 1.3614 V, -0.0414 V
      - charge model, R = 1.32 V
    * - highest and lowest LSB node, comparator errors
-     - 1.3965 V, -0.0765 V
+     - 1.3966 V, -0.0766 V
      - charge model, R = 1.32 V
    * - switching energy per side, both sides
      - 583.84, 1167.67 C R^2
@@ -58,17 +58,29 @@ sampling with every bottom plate at VCM, then moves each bottom plate of
 C_i to REF or VSS as the decision D_(i-1) asks, while C0 and Cx stay at
 VCM. The two floating nodes of each side keep their charge. Comparator
 errors of up to 65 percent of each q_i are followed along every decision
-path that they allow, with the residue binned at 1/16 LSB. The input
-sweep has a fixed count of 4001 points.
+path that they allow, and a tie or an error at the edge of that band
+may go either way.
 
-With Cx = 0 the LSB node rises to 1.4044 V with ideal decisions (1.128 R
+The excursion is taken over every input of the full scale, not over a
+sweep. The step of C_i at the comparator is p_i LSB, so a decision path
+leaves a residue of the input less a whole number of LSB, and it is
+taken exactly for the inputs of one interval. The LSB node rises with
+the input along a path, so its extremes lie at the ends of these
+intervals. Paths that reach the same residue over the same interval are
+merged, keeping the highest and the lowest node. The excursion and the px
+chosen from it therefore do not depend on a count of sampled inputs.
+
+With Cx = 0 the LSB node rises to 1.4046 V with ideal decisions (1.128 R
 above VCM, against the 1.061 R that eq. (34) gives at the end of
-conversion) and to 1.4450 V with comparator errors, past the limit of
-1.4 V. px = 36 leaves 1.40002 V and px = 37 leaves 1.39874 V, so px = 37
+conversion) and to 1.4451 V with comparator errors, past the limit of
+1.4 V. px = 36 leaves 1.40003 V and px = 37 leaves 1.39888 V, so px = 37
 is the least that fits. px is then raised to 39, because Cs is a whole
 number of bridge units of four MIMs only when p_LSB + px + p0 is a
 multiple of k - 1. The worst path reaches its peak at comparison 9 for
-an input of 0.8347 V, after the decisions 1 1 1 0 0 0 0 0.
+an input of 0.8348 V, after the decisions 1 1 1 0 0 0 0 0. The command
+prints ``VLSB_WITHIN_LIMITS = yes`` at px = 39, and at a px given by
+``-cx`` that leaves the limits it prints ``no`` and a note with both
+extremes.
 
 The charge model equals eq. (34) to 7e-16 V where Cx = 0. With Cx it
 differs by up to 0.097 V, because eq. (34) scales the input by rho,
@@ -79,8 +91,12 @@ thesis says of the binary case. For the binary 12-bit array of section
 and the exact solve of eq. (44) gives px = 135.10 and Cs = 446.97 units,
 near but not equal to the 447.0114 units of section 5.3.
 
-The energy model gives 341.08 C R^2 per side on the non-split binary
-12-bit array, as eq. (19) does, and 682.17 for both sides. For
+The switching energy is the mean over a sweep of ``-points`` inputs
+(4001 by default). For ``cdac12`` the figure per side moves by less
+than 0.1 C R^2 from 101 inputs on (583.92 at 101 inputs, 583.84 at
+4001), and 101 is the least count that the command takes. The energy
+model gives 341.08 C R^2 per side on the non-split binary 12-bit array,
+as eq. (19) does, and 682.17 for both sides. For
 ``cdac12`` it gives 583.84 per side, the hand value for the energy
 testbench. The specification's stretch row of 341 per side is therefore
 not expected to be met.
@@ -88,7 +104,10 @@ not expected to be met.
 Unit and area
 -------------
 
-``bin/gledac noise -vref 1.2 -ktc 0.3lsb`` prints the following.
+``bin/gledac noise -vref 1.2 -ktc 0.3lsb`` prints the following. It
+sizes the split of ``cdac12`` with ``-cx auto``, as ``gledac split``
+does, and so takes px = 39. Another vector given with ``-p`` must come
+with its own ``-msb`` and ``-k``.
 
 .. list-table::
    :header-rows: 1
@@ -133,4 +152,15 @@ limit, and the command refuses such an estimate.
 The comparator noise leaves 0.75 q_i LSB of each comparison with q_i > 0
 after the settling allowance of q_i / 4. The least of these is 0.75 LSB,
 and Gaussian noise of 0.1396 LSB rms passes it in any of the 13
-comparisons less than once per million conversions.
+comparisons less than once per million conversions. The normal
+quantiles of the matching bound and of the comparator noise come from
+tcllib's ``math::special::invnorm``, a rational approximation good to
+about 1e-9. The table of ``math::statistics::Inverse-cdf-normal`` ends
+near z = 5.16, short of the 5.374 that the comparator noise needs.
+
+Every option is refused outside its range (``gledac COMMAND -help``
+lists them), as are NaN, Inf and lists of the wrong length, with a
+one-line message that names the option, before any figure is printed.
+``gledac weights`` prints its figures for an array with a negative OR or
+q_i and then a note naming the codes never produced or the cycles, while
+``split`` and ``noise`` refuse such an array.

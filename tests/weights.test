@@ -65,10 +65,10 @@ test weights-1.7 {single cycle} -body {
     describe 1 1 1
 } -result {N 1 M 1 p 1 W 1 z0 0 OR 0 OR_EQ16 0 q 0}
 
-test weights-1.8 {binary 80 bit needs bignums} -body {
-    set result [describe 80 80 [binary 80]]
+test weights-1.8 {binary 24 bit, the largest N, is taken} -body {
+    set result [describe 24 24 [binary 24]]
     list [lindex [dict get $result p] 0] [dict get $result OR] [lsort -unique [dict get $result q]]
-} -result {604462909807314587353088 0 0}
+} -result {8388608 0 0}
 
 test weights-1.9 {entries with a leading zero are decimal} -body {
     pick [describe 010 010 {0512 256 128 64 32 16 8 4 2 1}] N M p
@@ -84,15 +84,15 @@ set small {-n 4 -m 4}
 
 test weights-2.1 {p one entry short} -body {
     run weights {*}$small -p {8 4 2}
-} -result {1 {} {gledac: the length of p is 3, but M is 4}}
+} -result {1 {} {gledac: -p has 3 entries, but -m is 4}}
 
 test weights-2.2 {p one entry long} -body {
     run weights {*}$small -p {8 4 2 1 1}
-} -result {1 {} {gledac: the length of p is 5, but M is 4}}
+} -result {1 {} {gledac: -p has 5 entries, but -m is 4}}
 
 test weights-2.3 {entry not a number} -body {
     run weights {*}$small -p {8 4 two 1}
-} -result {1 {} {gledac: p_3 must be an integer, got "two"}}
+} -result {1 {} {gledac: p_3 of -p must be a whole number from 1 to 8, got "two"}}
 
 test weights-2.4 {missing option} -body {
     run weights {*}$small
@@ -112,31 +112,31 @@ test weights-2.7 {option followed by another option} -body {
 
 test weights-2.8 {garbled list} -body {
     run weights {*}$small -p "\{1 2"
-} -result [list 1 {} "gledac: p is not a well-formed Tcl list: \"\{1 2\""]
+} -result [list 1 {} "gledac: -p is not a well-formed Tcl list: \"\{1 2\""]
 
 test weights-2.9 {p_1 not 2^(N-1)} -body {
     run weights {*}$small -p {7 4 2 1}
-} -result {1 {} {gledac: p_1 must be 2^(N-1) = 8, got 7}}
+} -result {1 {} {gledac: p_1 of -p must be 2^(N-1) = 8, got 7}}
 
 test weights-2.10 {M below N} -body {
     run weights -n 4 -m 3 -p {8 4 2}
-} -result {1 {} {gledac: M must be at least N, got M = 3 and N = 4}}
+} -result {1 {} {gledac: -m must be a whole number from 4 to 8, got 3}}
 
 test weights-2.11 {zero entry} -body {
     run weights {*}$small -p {8 4 0 1}
-} -result {1 {} {gledac: p_3 must be a positive integer, got 0}}
+} -result {1 {} {gledac: p_3 of -p must be a whole number from 1 to 8, got 0}}
 
 test weights-2.12 {negative entry} -body {
     run weights {*}$small -p {8 4 2 -1}
-} -result {1 {} {gledac: p_4 must be a positive integer, got -1}}
+} -result {1 {} {gledac: p_4 of -p must be a whole number from 1 to 8, got -1}}
 
 test weights-2.13 {N not an integer} -body {
     run weights -n 4.5 -m 4 -p {8 4 2 1}
-} -result {1 {} {gledac: N must be an integer, got "4.5"}}
+} -result {1 {} {gledac: -n must be a whole number from 1 to 24, got "4.5"}}
 
 test weights-2.14 {N below 1} -body {
     run weights -n 0 -m 1 -p {1}
-} -result {1 {} {gledac: N must be at least 1, got 0}}
+} -result {1 {} {gledac: -n must be a whole number from 1 to 24, got 0}}
 
 test weights-2.15 {option given twice} -body {
     run weights {*}$small -n 4 -p {8 4 2 1}
@@ -145,7 +145,7 @@ test weights-2.15 {option given twice} -body {
 test weights-2.16 {describe raises an input error} -body {
     catch {describe 4 4 {8 4 2}} message options
     list [dict get $options -errorcode] $message
-} -result {{GLEDAC INPUT} {the length of p is 3, but M is 4}}
+} -result {{GLEDAC INPUT} {-p has 3 entries, but -m is 4}}
 
 test weights-2.17 {unknown command} -body {
     lassign [run sizes] status output errors
@@ -171,5 +171,46 @@ test weights-3.3 {no arguments print usage to stderr} -body {
 test weights-3.4 {bin/gledac runs by its shebang} -constraints unix -body {
     exec [file join $root bin gledac] -help
 } -match glob -result usage:*
+
+# ranges and codes that the array cannot produce
+test weights-4.1 {N of 25 is just past the range and refused} -body {
+    run weights -n 25 -m 25 -p [binary 25]
+} -result {1 {} {gledac: -n must be a whole number from 1 to 24, got 25}}
+
+test weights-4.2 {M of 2N + 1 is just past the range, 2N is taken} -body {
+    list [run weights -n 4 -m 9 -p {8 4 2 1 1 1 1 1 1}] \
+        [lindex [run weights -n 4 -m 8 -p {8 4 2 1 1 1 1 1}] 0]
+} -result {{1 {} {gledac: -m must be a whole number from 4 to 8, got 9}} 0}
+
+test weights-4.3 {an entry just past p_1 is refused, one equal to it is taken} -body {
+    list [run weights -n 4 -m 4 -p {8 9 2 1}] [lindex [run weights -n 4 -m 4 -p {8 8 2 1}] 0]
+} -result {{1 {} {gledac: p_2 of -p must be a whole number from 1 to 8, got 9}} 0}
+
+test weights-4.4 {20 digits, NaN and Inf for -n are refused} -body {
+    list [lindex [run weights -n 99999999999999999999 -m 4 -p {8 4 2 1}] 2] \
+        [lindex [run weights -n NaN -m 4 -p {8 4 2 1}] 2] \
+        [lindex [run weights -n 4 -m Inf -p {8 4 2 1}] 2]
+} -result {{gledac: -n must be a whole number from 1 to 24, got 99999999999999999999} {gledac: -n must be a whole number from 1 to 24, got "NaN"} {gledac: -m must be a whole number from 4 to 8, got "Inf"}}
+
+test weights-4.5 {a negative OR prints the figures and names the codes never produced} -body {
+    lassign [run weights -n 12 -m 15 -p {2048 800 501 288 165 95 54 31 18 10 6 3 2 1 1}] status output errors
+    # OR = 2048 + 1975 - 4095 = -72 by eq. (11), so z runs from 72 to 4023
+    list $status [lsearch -inline [split $output \n] {OR = *}] [lindex [split $output \n] end] $errors
+} -result {0 {OR = -72} {note: OR is -72, so the codes run from 72 to 4023 and codes 0 to 71 and 4024 to 4095 are never produced} {}}
+
+test weights-4.6 {a negative q_i prints the figures and names its cycle} -body {
+    lassign [run weights -n 4 -m 4 -p {8 5 1 1}] status output errors
+    # q_1 = 1 - 5 + 1 + 1 = -2 by eq. (14)
+    list $status [lsearch -inline [split $output \n] {q = *}] [lindex [split $output \n] end] $errors
+} -result {0 {q = {-2 1 0 0}} {note: q is negative in cycle 1 (q_1 = -2), so the capacitors after it cannot reach every residue and codes are missing even with ideal decisions} {}}
+
+test weights-4.7 {an array without a shortfall prints no note} -body {
+    lassign [run weights -n 12 -m 15 -p $example] status output
+    lsearch -all -inline [split $output \n] note:*
+} -result {}
+
+test weights-4.8 {an empty -p is refused} -body {
+    run weights -n 4 -m 4 -p {}
+} -result {1 {} {gledac: -p has 0 entries, but -m is 4}}
 
 cleanupTests

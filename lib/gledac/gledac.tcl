@@ -1,48 +1,67 @@
 package require Tcl 8.6
 
 namespace eval ::gledac {
-    namespace export main options integer
+    namespace export main options integer real
     namespace eval command {}
 
     # usage of each command, shown by "gledac command -help"
     variable usage [dict create]
     dict set usage weights {usage: gledac weights -n N -m M -p {p_1 ... p_M}
 
-  -n  resolution N in bits
-  -m  number of conversion cycles M, at least N
-  -p  capacitor scale factors in unit capacitors, p_1 = 2^(N-1)
+  -n  resolution N in bits, from 1 to 24
+  -m  number of conversion cycles M, from N to 2N
+  -p  capacitor scale factors in unit capacitors, p_1 = 2^(N-1) and
+      every other entry from 1 to p_1
 
 Prints N, M, p, W, z0, OR, OR_EQ16 and q of the unified description in
-the thesis on SAR ADCs with digital redundancy, section 3.1.}
+the thesis on SAR ADCs with digital redundancy, section 3.1. Where OR or
+a q_i is negative, a note names the missing codes or the cycles.}
     dict set usage split {usage: gledac split -p {p_1 ... p_M} -msb m-1 -k k -cx px|auto ?-cp units? ?-r R? ?-points count?
 
-  -p       capacitor scale factors in unit capacitors, p_1 = 2^(N-1)
+  -p       capacitor scale factors in unit capacitors, p_1 = 2^(N-1),
+           falling from p_1 to p_(M-1), with no negative q_i or OR
   -msb     capacitors in the MSB array, m - 1, from 1 to M - 2
-  -k       scale factor of the LSB array, greater than 1
-  -cx      limiting capacitor as px (Cx = k px units), or auto
-  -cp      extracted capacitance of LTOP to ground in units, for the trim
-  -r       reference R of the excursion study in volts (default 1.32)
-  -points  inputs of the excursion and energy sweeps (default 4001)
+  -k       scale factor of the LSB array, from 2 to 2^(N-1)
+  -cx      limiting capacitor as px (Cx = k px units) from 0 to
+           2^(N-1), or auto
+  -cp      extracted capacitance of LTOP to ground in units, for the
+           trim, from 0 to 30
+  -r       reference R of the excursion study in volts, above 0 and at
+           most 3.6 (default 1.32)
+  -points  inputs of the energy sweep and of the comparison with
+           eq. (34), from 101 to 100001 (default 4001)
 
 Prints the split array of the thesis on SAR ADCs with digital
 redundancy, sections 5.1 to 5.3: the capacitors, Cs, mu, rho, k_t, z0
 and OR, the LSB node excursion from a charge model of the array as
 wired (Cx and C0 at VCM, top-plate sampling), with ideal decisions and
-with comparator errors of up to 65 percent of each q_i, the bounds of
-eq. (44) and (45), the switching energy per side, and the LTOP trim.
-With -cx auto, px is the smallest that keeps both LSB nodes within
--0.2 V to 1.4 V, raised until Cs is a whole number of bridge units.}
-    dict set usage noise {usage: gledac noise -vref R -ktc Xlsb ?-temp C? ?-yield Y? ?-rate E? ?-cycle T? ?-channel W? ?-p {...} -msb m-1 -k k -cx px?
+with comparator errors of up to 65 percent of each q_i, whether the LSB
+node stays within -0.2 V to 1.4 V, the bounds of eq. (44) and (45), the
+switching energy per side, and the LTOP trim. The excursion is the
+highest and the lowest node over every input of the full scale, found
+on intervals of the input rather than on a sweep. With -cx auto, px is
+the smallest that keeps both LSB nodes within the limits, raised until
+Cs is a whole number of bridge units.}
+    dict set usage noise {usage: gledac noise -vref R -ktc Xlsb ?-temp C? ?-yield Y? ?-rate E? ?-cycle T? ?-channel W? ?-p {...} -msb m-1 -k k? ?-cx px|auto? ?-r R?
 
-  -vref     reference in volts; one LSB is 2 vref / 2^N
-  -ktc      largest sampled kT/C noise, differential, as a fraction of an
-            LSB followed by lsb (for example 0.3lsb)
-  -temp     temperature of the kT/C bound in C (default 125)
-  -yield    share of Monte Carlo runs with DNL within 1 LSB (default 0.9)
-  -rate     decision errors past the redundancy per conversion (default 1e-6)
-  -cycle    conversion cycle in seconds (default 50e-9)
-  -channel  routing channel beside each row of switches in um (default 5)
-  -p -msb -k -cx  the split array as for gledac split (default cdac12, px 39)
+  -vref     reference in volts, above 0 and at most 3.6; one LSB is
+            2 vref / 2^N
+  -ktc      largest sampled kT/C noise, differential, as a fraction of
+            an LSB above 0 and at most 1, followed by lsb (0.3lsb)
+  -temp     temperature of the kT/C bound in C, above -273.15 and at
+            most 200 (default 125)
+  -yield    share of Monte Carlo runs with DNL within 1 LSB, between 0
+            and 1 (default 0.9)
+  -rate     decision errors past the redundancy per conversion, between
+            0 and 1 (default 1e-6)
+  -cycle    conversion cycle in seconds, from 1e-11 to 1e-3 (default
+            50e-9)
+  -channel  routing channel beside each row of switches in um, from 0
+            to 100 (default 5)
+  -p -msb -k  the split array as for gledac split; -msb and -k must be
+            given with -p (default cdac12, -msb 3 -k 4)
+  -cx -r    the limiting capacitor as for gledac split (default auto,
+            -r 1.32)
 
 Sizes the cap_cmim unit from the largest of the kT/C, matching and kit
 bounds, estimates the area of the array with its dummies, switches and
@@ -102,9 +121,12 @@ proc ::gledac::main {argv} {
     return 0
 }
 
-# parse -name value pairs into a dict keyed by option name
-proc ::gledac::options {arguments required {defaults {}}} {
-    set known [concat $required [dict keys $defaults]]
+
+# Parse -name value pairs into a dict keyed by option name. Options in
+# optional have no default and are in the dict only when given. The
+# second element of the result lists the options given.
+proc ::gledac::options {arguments required {defaults {}} {optional {}}} {
+    set known [concat $required [dict keys $defaults] $optional]
     set values $defaults
     set given {}
 
@@ -136,32 +158,97 @@ proc ::gledac::options {arguments required {defaults {}}} {
             fail "missing option $name"
         }
     }
-    return $values
+    list $values $given
 }
 
-# decimal integer from user text
-proc ::gledac::integer {label value} {
-    # scan rather than expr, because tclsh 8.6 reads a leading zero as octal
-    if {![regexp {^\s*[+-]?[0-9]+\s*$} $value]} {
-        fail "$label must be an integer, got \"$value\""
+proc ::gledac::range_words {low high} {
+    if {$low ne "" && $high ne ""} {
+        return " from $low to $high"
     }
-    scan $value %lld
+    if {$low ne ""} {
+        return " of at least $low"
+    }
+    if {$high ne ""} {
+        return " of at most $high"
+    }
+    return ""
 }
 
-# a positive number from user text
-proc ::gledac::positive {label value {kind "a positive number"}} {
-    if {![string is double -strict $value] || $value <= 0} {
-        fail "$label must be $kind, got \"$value\""
+# decimal whole number from user text, within low and high where given
+proc ::gledac::integer {option value {low {}} {high {}}} {
+    set wanted "$option must be a whole number[range_words $low $high]"
+    # leading zeros are dropped, because expr reads them as octal
+    if {![regexp {^\s*([+-]?)0*([0-9]+)\s*$} $value -> sign digits]} {
+        fail "$wanted, got \"$value\""
     }
-    expr {double($value)}
+    set number [expr {$sign eq "-" ? -$digits : $digits}]
+    if {($low ne "" && $number < $low) || ($high ne "" && $number > $high)} {
+        fail "$wanted, got $value"
+    }
+    return $number
+}
+
+# Finite decimal number from user text. low and high are each empty or
+# a comparison and a bound, such as {> 0} or {<= 3.6}. NaN, Inf and
+# hexadecimal are refused, though string is double takes them.
+proc ::gledac::real {option value what low high} {
+    set words {> above >= "at least" < below <= "at most"}
+    set bounds {}
+    foreach limit [list $low $high] {
+        if {$limit ne ""} {
+            lappend bounds "[dict get $words [lindex $limit 0]] [lindex $limit 1]"
+        }
+    }
+    set wanted "$option must be $what"
+    if {[llength $bounds] > 0} {
+        append wanted " " [join $bounds " and "]
+    }
+    set pattern {^\s*[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?\s*$}
+    if {![regexp $pattern $value]} {
+        fail "$wanted, got \"$value\""
+    }
+    set number [expr {double($value)}]
+    if {abs($number) > 1.7976931348623157e308} {
+        fail "$wanted, got \"$value\""
+    }
+    foreach limit [list $low $high] {
+        if {$limit ne "" && ![expr [list $number {*}$limit]]} {
+            fail "$wanted, got $value"
+        }
+    }
+    return $number
 }
 
 proc ::gledac::print {name value} {
     puts "$name = $value"
 }
 
+# plain notes on codes that the array cannot produce
+proc ::gledac::shortfalls {result} {
+    dict with result {}
+    set notes {}
+    if {$OR < 0} {
+        set top [expr {(1 << $N) - 1}]
+        lappend notes "OR is $OR, so the codes run from [expr {-$OR}] to [expr {$top + $OR}] and codes 0 to [expr {-$OR - 1}] and [expr {$top + $OR + 1}] to $top are never produced"
+    }
+    set cycles {}
+    set i 0
+    foreach value $q {
+        incr i
+        if {$value < 0} {
+            lappend cycles "$i (q_$i = $value)"
+        }
+    }
+    if {[llength $cycles] == 1} {
+        lappend notes "q is negative in cycle [lindex $cycles 0], so the capacitors after it cannot reach every residue and codes are missing even with ideal decisions"
+    } elseif {[llength $cycles] > 1} {
+        lappend notes "q is negative in cycles [join $cycles {, }], so the capacitors after each cannot reach every residue and codes are missing even with ideal decisions"
+    }
+    return $notes
+}
+
 proc ::gledac::command::weights {arguments} {
-    set values [::gledac::options $arguments {-n -m -p}]
+    lassign [::gledac::options $arguments {-n -m -p}] values
     set result [::gledac::redundancy::describe \
         [dict get $values -n] [dict get $values -m] [dict get $values -p]]
 
@@ -171,33 +258,44 @@ proc ::gledac::command::weights {arguments} {
         }
         ::gledac::print $name $value
     }
+    foreach note [::gledac::shortfalls $result] {
+        puts "note: $note"
+    }
+}
+
+# The split array of -p -msb -k -cx, with -cx auto chosen at -r.
+# Returns the sizes and the least px that fits, empty for a given px.
+proc ::gledac::split_of {values} {
+    set R [::gledac::real -r [dict get $values -r] "a reference in volts" {> 0} {<= 3.6}]
+    set p [dict get $values -p]
+    set msb [dict get $values -msb]
+    set k [dict get $values -k]
+    set cx [dict get $values -cx]
+    if {$cx eq "auto"} {
+        lassign [::gledac::split::choose $p $msb $k $R] px least
+    } else {
+        set px $cx
+        set least {}
+    }
+    list [::gledac::split::sizes $p $msb $k $px] $least $R
 }
 
 proc ::gledac::command::split {arguments} {
-    set values [::gledac::options $arguments {-p -msb -k -cx} {-cp {} -r 1.32 -points 4001}]
-    set p [dict get $values -p]
-    set msb [::gledac::integer -msb [dict get $values -msb]]
-    set k [::gledac::integer -k [dict get $values -k]]
-    set R [::gledac::positive -r [dict get $values -r] "a positive number of volts"]
-    set points [::gledac::integer -points [dict get $values -points]]
-    if {$points < 2} {
-        ::gledac::fail "-points must be at least 2, got $points"
-    }
-    set cx [dict get $values -cx]
-
-    if {$cx eq "auto"} {
-        lassign [::gledac::split::choose $p $msb $k $R $points] px least
-    } else {
-        set px [::gledac::integer -cx $cx]
-        set least {}
-    }
-    set sizes [::gledac::split::sizes $p $msb $k $px]
+    lassign [::gledac::options $arguments {-p -msb -k -cx} {-r 1.32 -points 4001} {-cp}] values
+    set points [::gledac::integer -points [dict get $values -points] 101 100001]
+    lassign [::gledac::split_of $values] sizes least R
     dict with sizes {}
-    # the trim is checked before the long sweeps, so a bad -cp fails at once
-    set cp [dict get $values -cp]
-    if {$cp ne ""} {
+    if {[dict exists $values -cp]} {
+        set cp [dict get $values -cp]
         lassign [::gledac::split::trim $sizes $cp] trimmed change residual
     }
+    lassign [::gledac::split::bounds $sizes] bound exact exact_cs
+    lassign [::gledac::split::excursion $sizes $R 0] high_ideal low_ideal
+    lassign [::gledac::split::excursion $sizes $R 1] high low
+    set within [::gledac::split::within $high $low]
+    set gap [::gledac::split::compare34 $sizes $R $points]
+    set gap_plain [::gledac::split::compare34 [::gledac::split::sizes $p [expr {$m - 1}] $k 0] $R $points]
+    lassign [::gledac::split::energy $sizes $points] positive negative
 
     foreach name {N M m k} {
         ::gledac::print $name [set $name]
@@ -216,75 +314,76 @@ proc ::gledac::command::split {arguments} {
     ::gledac::print k_t [format %.6f $k_t]
     ::gledac::print z0 $z0
     ::gledac::print OR $OR
-    lassign [::gledac::split::bounds $sizes] bound exact exact_cs
     ::gledac::print PX_EQ45 [format %.2f $bound]
     ::gledac::print PX_EQ44 [format %.2f $exact]
     ::gledac::print CS_EQ44 [format %.2f $exact_cs]
 
     ::gledac::print R [format %.4g $R]
     ::gledac::print VCM [format %.4g [expr {$R / 2.0}]]
-    lassign [::gledac::split::excursion $sizes $R $points 0] high low
-    ::gledac::print VLSB_MAX_IDEAL [format %.4f [lindex $high 0]]
-    ::gledac::print VLSB_MIN_IDEAL [format %.4f [lindex $low 0]]
-    lassign [::gledac::split::excursion $sizes $R $points 1] high low
+    ::gledac::print VLSB_MAX_IDEAL [format %.4f [lindex $high_ideal 0]]
+    ::gledac::print VLSB_MIN_IDEAL [format %.4f [lindex $low_ideal 0]]
     ::gledac::print VLSB_MAX [format %.4f [lindex $high 0]]
     ::gledac::print VLSB_MIN [format %.4f [lindex $low 0]]
     lassign $high node x cycle decisions
     ::gledac::print WORST_X [format %.6f $x]
     ::gledac::print WORST_COMPARISON $cycle
     ::gledac::print WORST_D "{$decisions}"
-    ::gledac::print EQ34_GAP [format %.3e [::gledac::split::compare34 $sizes $R $points]]
-    set plain_cx [::gledac::split::sizes $p $msb $k 0]
-    ::gledac::print EQ34_GAP_CX0 [format %.3e [::gledac::split::compare34 $plain_cx $R $points]]
-
-    lassign [::gledac::split::energy $sizes $points] positive negative
+    ::gledac::print VLSB_WITHIN_LIMITS [expr {$within ? "yes" : "no"}]
+    ::gledac::print EQ34_GAP [format %.3e $gap]
+    ::gledac::print EQ34_GAP_CX0 [format %.3e $gap_plain]
     ::gledac::print E_CR2 [format %.2f $positive]
     ::gledac::print E_CR2_BOTH [format %.2f [expr {$positive + $negative}]]
 
-    if {$cp ne ""} {
+    if {[dict exists $values -cp]} {
         ::gledac::print CP $cp
         ::gledac::print C0_CX [expr {$C0 + $Cx}]
         ::gledac::print C0_CX_TRIMMED $trimmed
         ::gledac::print TRIM $change
         ::gledac::print TRIM_RESIDUAL [format %.3f $residual]
     }
+    if {!$within} {
+        puts [format "note: with comparator errors the LSB node reaches %.4f V and %.4f V at px %d, outside %g V to %g V; -cx auto gives the least px that keeps it within" \
+            [lindex $high 0] [lindex $low 0] $px $::gledac::split::low_limit $::gledac::split::high_limit]
+    }
 }
 
-
 proc ::gledac::command::noise {arguments} {
-    set values [::gledac::options $arguments {-vref -ktc} {
-        -temp 125 -yield 0.9 -rate 1e-6 -cycle 50e-9 -channel 5
-        -p {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1} -msb 3 -k 4 -cx 39
-    }]
-    set vref [::gledac::positive -vref [dict get $values -vref]]
-    if {![regexp {^([0-9.eE+-]+)lsb$} [dict get $values -ktc] -> ktc]} {
-        ::gledac::fail "-ktc must be a fraction of an LSB such as 0.3lsb, got \"[dict get $values -ktc]\""
+    set cdac12 {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1}
+    lassign [::gledac::options $arguments {-vref -ktc} [list \
+        -temp 125 -yield 0.9 -rate 1e-6 -cycle 50e-9 -channel 5 \
+        -p $cdac12 -msb 3 -k 4 -cx auto -r 1.32]] values given
+    if {"-p" in $given} {
+        foreach name {-msb -k} {
+            if {$name ni $given} {
+                ::gledac::fail "option -p needs -msb and -k as well, because the split of another vector has no default"
+            }
+        }
     }
-    set ktc [::gledac::positive -ktc $ktc]
-    set temp [dict get $values -temp]
-    if {![string is double -strict $temp] || $temp <= -273.15} {
-        ::gledac::fail "-temp must be a temperature in C above -273.15, got \"$temp\""
+    set vref [::gledac::real -vref [dict get $values -vref] "a reference in volts" {> 0} {<= 3.6}]
+    set text [dict get $values -ktc]
+    set ktc_words "a fraction of an LSB above 0 and at most 1 followed by lsb (0.3lsb)"
+    if {![regexp {^(.*)lsb$} $text -> ktc]} {
+        ::gledac::fail "-ktc must be $ktc_words, got \"$text\""
     }
-    set yield [::gledac::positive -yield [dict get $values -yield]]
-    if {$yield >= 1} {
-        ::gledac::fail "-yield must lie between 0 and 1, got $yield"
+    if {[catch {::gledac::real -ktc $ktc x {> 0} {<= 1}} ktc]} {
+        ::gledac::fail "-ktc must be $ktc_words, got \"$text\""
     }
-    set rate [::gledac::positive -rate [dict get $values -rate]]
-    set cycle [::gledac::positive -cycle [dict get $values -cycle]]
-    set channel [dict get $values -channel]
-    if {![string is double -strict $channel] || $channel < 0} {
-        ::gledac::fail "-channel must be a width in um of at least 0, got \"$channel\""
-    }
-    set sizes [::gledac::split::sizes [dict get $values -p] \
-        [::gledac::integer -msb [dict get $values -msb]] \
-        [::gledac::integer -k [dict get $values -k]] \
-        [::gledac::integer -cx [dict get $values -cx]]]
+    set temp [::gledac::real -temp [dict get $values -temp] "a temperature in C" {> -273.15} {<= 200}]
+    set yield [::gledac::real -yield [dict get $values -yield] "a share" {> 0} {< 1}]
+    set rate [::gledac::real -rate [dict get $values -rate] "a rate per conversion" {> 0} {< 1}]
+    set cycle [::gledac::real -cycle [dict get $values -cycle] "a cycle in seconds" {>= 1e-11} {<= 1e-3}]
+    set channel [::gledac::real -channel [dict get $values -channel] "a width in um" {>= 0} {<= 100}]
+    lassign [::gledac::split_of $values] sizes
 
     set unit [::gledac::noise::unit $sizes $vref $ktc $temp $yield]
     set area [::gledac::noise::area $sizes [dict get $unit side] $channel]
     set comparator [::gledac::noise::trnoise $sizes $vref $rate $cycle]
+    if {[dict get $area area] > $::gledac::noise::area_limit} {
+        ::gledac::fail "the array estimate of [format %.0f [dict get $area area]] um2 is past [format %.0f $::gledac::noise::area_limit] um2"
+    }
 
     ::gledac::print VREF $vref
+    ::gledac::print px [dict get $sizes px]
     ::gledac::print LSB [format %.4e [dict get $unit lsb]]
     ::gledac::print CT_UNITS [format %.1f [dict get $unit ct_units]]
     ::gledac::print CT_LEAST [format %.4e [dict get $unit ct_least]]
@@ -319,10 +418,6 @@ proc ::gledac::command::noise {arguments} {
         [dict get $comparator comparisons] [dict get $comparator least] \
         [dict get $comparator sigma_lsb] $rate [dict get $comparator step] $cycle]
     ::gledac::print TRNOISE_ASSUMPTION "{$assumption}"
-
-    if {[dict get $area area] > $::gledac::noise::area_limit} {
-        ::gledac::fail "the array estimate of [format %.0f [dict get $area area]] um2 is past [format %.0f $::gledac::noise::area_limit] um2"
-    }
 }
 
 package provide gledac 0.1

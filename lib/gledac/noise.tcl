@@ -1,3 +1,5 @@
+package require math::special
+
 namespace eval ::gledac::noise {
     namespace export unit area trnoise
 
@@ -41,33 +43,13 @@ proc ::gledac::noise::side_of {capacitance} {
     expr {(-$b + sqrt($b * $b + 4.0 * $area_cap * $capacitance)) / (2.0 * $area_cap)}
 }
 
-# upper tail of the standard normal distribution beyond z, by Simpson's
-# rule over the next 10 standard deviations
-proc ::gledac::noise::tail {z} {
-    set steps 400
-    set h [expr {10.0 / $steps}]
-    set sum 0.0
-    for {set i 0} {$i <= $steps} {incr i} {
-        set t [expr {$z + $i * $h}]
-        set weight [expr {$i == 0 || $i == $steps ? 1 : ($i % 2 ? 4 : 2)}]
-        set sum [expr {$sum + $weight * exp(-0.5 * $t * $t)}]
-    }
-    expr {$sum * $h / 3.0 / sqrt(2.0 * acos(-1.0))}
-}
-
-# z whose upper tail is the given share, by bisection
+# z whose upper tail of the standard normal distribution is share.
+# tcllib's math::statistics::Inverse-cdf-normal interpolates a table
+# that ends near z = 5.16 (it gives 5.1587 for a share of 1e-10, where
+# z is 6.3613), so the quantile comes from math::special::invnorm, a
+# rational approximation good to about 1e-9 relative, on the lower tail.
 proc ::gledac::noise::z_of {share} {
-    set low 0.0
-    set high 20.0
-    for {set i 0} {$i < 50} {incr i} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[tail $middle] > $share} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    expr {($low + $high) / 2.0}
+    expr {-[::math::special::invnorm $share]}
 }
 
 # The three bounds on the unit and the unit chosen from them.
@@ -168,7 +150,16 @@ proc ::gledac::noise::area {sizes side channel} {
 # any of those comparisons stays below rate per conversion.
 proc ::gledac::noise::trnoise {sizes vref rate cycle} {
     dict with sizes {}
-    set q [dict get [::gledac::redundancy::describe $N $M $p] q]
+    lassign [margins [dict get [::gledac::redundancy::describe $N $M $p] q]] least count
+    set z [z_of [expr {$rate / (2.0 * $count)}]]
+    set sigma_lsb [expr {$least / $z}]
+    set lsb [expr {2.0 * $vref / (1 << $N)}]
+    dict create least $least comparisons $count z $z sigma_lsb $sigma_lsb \
+        rms [expr {$sigma_lsb * $lsb}] step [expr {$cycle / 50.0}]
+}
+
+# the least 0.75 q_i over the comparisons with q_i > 0, and their count
+proc ::gledac::noise::margins {q} {
     set left {}
     foreach value $q {
         if {$value > 0} {
@@ -178,10 +169,5 @@ proc ::gledac::noise::trnoise {sizes vref rate cycle} {
     if {[llength $left] == 0} {
         ::gledac::fail "no comparison has redundancy left, so no comparator noise is allowed"
     }
-    set least [tcl::mathfunc::min {*}$left]
-    set z [z_of [expr {$rate / (2.0 * [llength $left])}]]
-    set sigma_lsb [expr {$least / $z}]
-    set lsb [expr {2.0 * $vref / (1 << $N)}]
-    dict create least $least comparisons [llength $left] z $z sigma_lsb $sigma_lsb \
-        rms [expr {$sigma_lsb * $lsb}] step [expr {$cycle / 50.0}]
+    list [tcl::mathfunc::min {*}$left] [llength $left]
 }

@@ -3,35 +3,26 @@ namespace eval ::gledac::redundancy {
 }
 
 proc ::gledac::redundancy::describe {N M p} {
-    set N [::gledac::integer N $N]
-    set M [::gledac::integer M $M]
-    if {$N < 1} {
-        ::gledac::fail "N must be at least 1, got $N"
-    }
-    if {$M < $N} {
-        ::gledac::fail "M must be at least N, got M = $M and N = $N"
-    }
+    set N [::gledac::integer -n $N 1 24]
+    set M [::gledac::integer -m $M $N [expr {2 * $N}]]
 
     # scale factors
     if {![string is list $p]} {
-        ::gledac::fail "p is not a well-formed Tcl list: \"$p\""
+        ::gledac::fail "-p is not a well-formed Tcl list: \"$p\""
     }
     if {[llength $p] != $M} {
-        ::gledac::fail "the length of p is [llength $p], but M is $M"
+        ::gledac::fail "-p has [llength $p] entries, but -m is $M"
     }
+    set half [expr {1 << ($N - 1)}]
     set scales {}
     set i 0
     foreach value $p {
         incr i
-        set value [::gledac::integer p_$i $value]
-        if {$value < 1} {
-            ::gledac::fail "p_$i must be a positive integer, got $value"
-        }
-        lappend scales $value
+        lappend scales [::gledac::integer "p_$i of -p" $value 1 $half]
     }
     set first [lindex $scales 0]
-    if {$first != 1 << ($N - 1)} {
-        ::gledac::fail "p_1 must be 2^(N-1) = [expr {1 << ($N - 1)}], got $first"
+    if {$first != $half} {
+        ::gledac::fail "p_1 of -p must be 2^(N-1) = $half, got $first"
     }
     set total [tcl::mathop::+ {*}$scales]
 

@@ -16,37 +16,42 @@ proc ::gledac::split::sizes {p msb k px} {
     if {![string is list $p] || [llength $p] < 3} {
         ::gledac::fail "-p must be a list of at least 3 scale factors, got \"$p\""
     }
-    set checked {}
-    foreach value $p {
-        set i [expr {[llength $checked] + 1}]
-        set value [::gledac::integer p_$i $value]
-        if {$value < 1} {
-            ::gledac::fail "p_$i must be a positive integer, got $value"
-        }
-        if {$i > 1 && $i < [llength $p] && $value >= [lindex $checked end]} {
-            ::gledac::fail "p must decrease from p_1 to p_(M-1), but p_$i = $value follows [lindex $checked end]"
-        }
-        lappend checked $value
-    }
-    set p $checked
-    set M [llength $p]
-    set first [lindex $p 0]
+    set first [::gledac::integer "p_1 of -p" [lindex $p 0] 1]
     set N 1
     while {(1 << ($N - 1)) < $first} {
         incr N
     }
     if {(1 << ($N - 1)) != $first} {
-        ::gledac::fail "p_1 must be a power of 2, got $first"
+        ::gledac::fail "p_1 of -p must be a power of 2, got $first"
     }
+    if {$N > 24} {
+        ::gledac::fail "p_1 of -p asks for N = $N bits, more than 24"
+    }
+    set M [llength $p]
+    if {$M < $N || $M > 2 * $N} {
+        ::gledac::fail "-p has $M entries, but p_1 = $first asks for N = $N bits, so it must have from N = $N to 2N = [expr {2 * $N}]"
+    }
+    set checked [list $first]
+    foreach value [lrange $p 1 end] {
+        set i [expr {[llength $checked] + 1}]
+        set value [::gledac::integer "p_$i of -p" $value 1 $first]
+        if {$i < $M && $value >= [lindex $checked end]} {
+            ::gledac::fail "-p must fall from p_1 to p_(M-1), but p_$i = $value follows [lindex $checked end]"
+        }
+        lappend checked $value
+    }
+    set p $checked
+    set half [expr {1 << ($N - 1)}]
+    set msb [::gledac::integer -msb $msb 1 [expr {$M - 2}]]
+    set k [::gledac::integer -k $k 2 $half]
+    set px [::gledac::integer -cx $px 0 $half]
     set m [expr {$msb + 1}]
-    if {$msb < 1 || $msb > $M - 2} {
-        ::gledac::fail "-msb must lie between 1 and M - 2 = [expr {$M - 2}], got $msb"
-    }
-    if {$k <= 1} {
-        ::gledac::fail "k must be greater than 1, got $k"
-    }
-    if {$px < 0} {
-        ::gledac::fail "px must not be negative, got $px"
+
+    # missing codes: eq. (11) and (14)
+    set description [::gledac::redundancy::describe $N $M $p]
+    set notes [::gledac::shortfalls $description]
+    if {[llength $notes] > 0} {
+        ::gledac::fail "-p leaves codes missing, which no split array can mend: [join $notes {; }]"
     }
 
     set C {}
@@ -56,9 +61,9 @@ proc ::gledac::split::sizes {p msb k px} {
     }
     set p_msb [tcl::mathop::+ {*}[lrange $p 1 [expr {$m - 1}]]]
     set p_lsb [tcl::mathop::+ {*}[lrange $p $m end]]
-    set p0 [expr {(1 << ($N - 1)) - $p_msb - $p_lsb}]
+    set p0 [expr {$half - $p_msb - $p_lsb}]
     if {$p0 < 0} {
-        ::gledac::fail "p_2 to p_M add up to [expr {$p_msb + $p_lsb}], more than 2^(N-1) = [expr {1 << ($N - 1)}]"
+        ::gledac::fail "p_2 to p_M of -p add up to [expr {$p_msb + $p_lsb}], more than 2^(N-1) = $half, which leaves no room for C0"
     }
     set C0 [expr {$k * $p0}]
     set Cx [expr {$k * $px}]
@@ -105,84 +110,83 @@ proc ::gledac::split::gains {array} {
     list $top $lsb
 }
 
-# Excursion of the LSB nodes over a sweep of differential inputs x in
-# (-R, R), at every comparison, with comparator errors of up to
-# error_share of each q_i when errors is 1. Paths are followed with a
-# state per residue bin of 1/16 LSB, keeping the highest and the lowest
-# LSB node of each bin, so every decision path within the error bound
-# is covered up to that binning. Returns the extremes of the positive
-# side's LSB node (the negative side mirrors it about VCM) with the
-# input, the comparison and the decisions that reach each.
-proc ::gledac::split::excursion {array R points errors} {
+# Excursion of the LSB nodes over every differential input x in
+# [-R, R], at every comparison, with comparator errors of up to
+# error_share of each q_i when errors is 1 (a tie or an error at the
+# edge of the band may go either way). The step of C_i at the comparator
+# is p_i LSB, so a decision path leaves the residue x - a LSB for a whole
+# number a, and the path is taken exactly for x in an interval [L, U].
+# States keyed by a, L and U keep the lowest and the highest offset b of
+# the positive side's LSB node, x / 2 - b above VCM, which rises with x:
+# its extremes lie at U and at L, so no input is missed between samples.
+# Returns the highest and the lowest node of the positive side (the
+# negative side mirrors it about VCM), each with its input, comparison
+# and decisions.
+proc ::gledac::split::excursion {array R errors} {
     variable error_share
     dict with array {}
     lassign [gains $array] top lsb
     set q [dict get [::gledac::redundancy::describe $N $M $p] q]
-    # one LSB at the comparator: the step of C_M per unit of p_M
-    set lsb_step [expr {[lindex $top end] * $R / [lindex $p end]}]
-    set bin [expr {$lsb_step / 16.0}]
+    set step [expr {[lindex $top end] * $R / [lindex $p end]}]
+    # intervals that meet within rounding count as met
+    set slack [expr {1e-9 * $step}]
     set vcm [expr {$R / 2.0}]
 
+    set states [dict create [list 0 [expr {-$R}] $R] [list 0.0 {} 0.0 {}]]
     set high [list -1e9 {} {} {}]
     set low [list 1e9 {} {} {}]
-    for {set s 0} {$s < $points} {incr s} {
-        set x [expr {-$R + 2.0 * $R * ($s + 0.5) / $points}]
-        # state: residue at the comparator, deviation of the LSB node
-        # of the positive side from VCM, decisions so far
-        set states [list [list $x [expr {$x / 2.0}] {}]]
-        for {set n 1} {$n <= $M} {incr n} {
-            foreach state $states {
-                lassign $state residue deviation decisions
-                set node [expr {$vcm + $deviation}]
-                if {$node > [lindex $high 0]} {
-                    set high [list $node $x $n $decisions]
-                }
-                if {$node < [lindex $low 0]} {
-                    set low [list $node $x $n $decisions]
-                }
+    for {set n 1} {$n <= $M} {incr n} {
+        dict for {key value} $states {
+            lassign $key a L U
+            lassign $value b_low path_low b_high path_high
+            set node [expr {$vcm + $U / 2.0 - $b_low}]
+            if {$node > [lindex $high 0]} {
+                set high [list $node $U $n $path_low]
             }
-            if {$n == $M} {
-                break
-            }
-            set band [expr {$errors ? $error_share * [lindex $q [expr {$n - 1}]] * $lsb_step : 0.0}]
-            set g_top [lindex $top [expr {$n - 1}]]
-            set g_lsb [lindex $lsb [expr {$n - 1}]]
-            set next [dict create]
-            foreach state $states {
-                lassign $state residue deviation decisions
-                set choices [expr {$residue > 0 ? 1 : 0}]
-                if {abs($residue) <= $band} {
-                    set choices {0 1}
-                }
-                foreach D $choices {
-                    set sign [expr {2 * $D - 1}]
-                    set r [expr {$residue - $sign * $g_top * $R}]
-                    set v [expr {$deviation - $sign * $g_lsb * $R / 2.0}]
-                    set key [expr {round($r / $bin)}]
-                    set path [concat $decisions $D]
-                    if {![dict exists $next $key]} {
-                        dict set next $key [list [list $r $v $path] [list $r $v $path]]
-                        continue
-                    }
-                    lassign [dict get $next $key] up down
-                    if {$v > [lindex $up 1]} {
-                        set up [list $r $v $path]
-                    }
-                    if {$v < [lindex $down 1]} {
-                        set down [list $r $v $path]
-                    }
-                    dict set next $key [list $up $down]
-                }
-            }
-            set states {}
-            dict for {key pair} $next {
-                lassign $pair up down
-                lappend states $up
-                if {$down ne $up} {
-                    lappend states $down
-                }
+            set node [expr {$vcm + $L / 2.0 - $b_high}]
+            if {$node < [lindex $low 0]} {
+                set low [list $node $L $n $path_high]
             }
         }
+        if {$n == $M} {
+            break
+        }
+
+        set band [expr {$errors ? $error_share * [lindex $q [expr {$n - 1}]] * $step : 0.0}]
+        set weight [lindex $p $n]
+        set g_lsb [expr {[lindex $lsb [expr {$n - 1}]] * $R / 2.0}]
+        set next [dict create]
+        dict for {key value} $states {
+            lassign $key a L U
+            lassign $value b_low path_low b_high path_high
+            set centre [expr {$a * $step}]
+            # D = 1 where the residue is above -band, D = 0 below +band
+            foreach D {1 0} l [list [expr {max($L, $centre - $band)}] $L] \
+                    u [list $U [expr {min($U, $centre + $band)}]] {
+                if {$l > $u + $slack} {
+                    continue
+                }
+                set sign [expr {2 * $D - 1}]
+                set child [list [expr {$a + $sign * $weight}] $l $u]
+                set down [expr {$b_low + $sign * $g_lsb}]
+                set up [expr {$b_high + $sign * $g_lsb}]
+                if {![dict exists $next $child]} {
+                    dict set next $child [list $down [concat $path_low $D] $up [concat $path_high $D]]
+                    continue
+                }
+                set kept [dict get $next $child]
+                if {$down < [lindex $kept 0]} {
+                    lset kept 0 $down
+                    lset kept 1 [concat $path_low $D]
+                }
+                if {$up > [lindex $kept 2]} {
+                    lset kept 2 $up
+                    lset kept 3 [concat $path_high $D]
+                }
+                dict set next $child $kept
+            }
+        }
+        set states $next
     }
     list $high $low
 }
@@ -318,12 +322,16 @@ proc ::gledac::split::bounds {array} {
     set half [expr {double(1 << ($N - 1))}]
     set bound [expr {$a * $half - $p0 - ($a + (1.0 - $a) / $k) * $p_msb}]
 
+    # At px = 2^(N-1), mu = 1/2 and rho = 1 - (1/k + k_t) / 2, while the
+    # second term of eq. (43) is at most (1/k + k_t) p_LSB / 2^N with
+    # p_LSB < 2^(N-1), so the peak there stays below 1 and the bisection
+    # always has a bracket.
     set low 0.0
-    set high [expr {2.0 * $half}]
+    set high $half
     if {[peak $array $low] <= 1.0} {
         set exact 0.0
     } elseif {[peak $array $high] > 1.0} {
-        ::gledac::fail "eq. (44) is not met for any px up to [expr {int($high)}]"
+        throw {GLEDAC INTERNAL} "eq. (44) is not met at px = [expr {int($high)}]"
     } else {
         for {set i 0} {$i < 60} {incr i} {
             set middle [expr {($low + $high) / 2.0}]
@@ -344,14 +352,10 @@ proc ::gledac::split::bounds {array} {
 proc ::gledac::split::trim {array cp} {
     variable trim_range
     dict with array {}
-    if {![string is double -strict $cp]} {
-        ::gledac::fail "-cp must be a number of units, got \"$cp\""
-    }
-    if {$cp < 0} {
-        ::gledac::fail "-cp must not be negative, got $cp"
-    }
+    set text $cp
+    set cp [::gledac::real -cp $cp "a capacitance in units" {>= 0} {}]
     if {$cp > $trim_range} {
-        ::gledac::fail "Cp of $cp units is past the trim range of $trim_range units; mend the layout"
+        ::gledac::fail "Cp of [string trim $text] units is past the trim range of $trim_range units; mend the layout"
     }
     set others [expr {$c_lsb - $C0 - $Cx}]
     set target [expr {($k - 1) * $Cs - $others - $cp}]
@@ -363,33 +367,40 @@ proc ::gledac::split::trim {array cp} {
     list $trimmed [expr {$trimmed - $C0 - $Cx}] $residual
 }
 
-# whether both LSB nodes stay within the limits with comparator errors
-proc ::gledac::split::fits {p msb k R points px} {
+# whether the highest and the lowest node of excursion stay within
+# the limits
+proc ::gledac::split::within {high low} {
     variable low_limit
     variable high_limit
-    lassign [excursion [sizes $p $msb $k $px] $R $points 1] high low
     expr {[lindex $high 0] <= $high_limit && [lindex $low 0] >= $low_limit}
 }
 
-# smallest px that fits, found by bisection (the excursion falls as px
-# grows), then raised until Cs is a whole number of bridge units
-proc ::gledac::split::choose {p msb k R points} {
+# whether both LSB nodes stay within the limits with comparator errors
+proc ::gledac::split::fits {p msb k R px} {
+    within {*}[excursion [sizes $p $msb $k $px] $R 1]
+}
+
+# Smallest px that fits, found by bisection (the excursion falls as px
+# grows), then raised until Cs is a whole number of bridge units.
+# Returns that px and the smallest that fits.
+proc ::gledac::split::choose {p msb k R} {
     variable low_limit
     variable high_limit
+    set limit [lindex [dict get [sizes $p $msb $k 0] p] 0]
     set least 0
-    if {![fits $p $msb $k $R $points 0]} {
+    if {![fits $p $msb $k $R 0]} {
         set low 0
         set high 1
-        while {![fits $p $msb $k $R $points $high]} {
-            set low $high
-            set high [expr {2 * $high}]
-            if {$high > 1 << 16} {
-                ::gledac::fail "no px up to [expr {1 << 16}] keeps the LSB nodes within $low_limit V to $high_limit V"
+        while {![fits $p $msb $k $R $high]} {
+            if {$high >= $limit} {
+                ::gledac::fail "no px up to $limit keeps the LSB nodes within $low_limit V to $high_limit V at R = $R V"
             }
+            set low $high
+            set high [expr {min(2 * $high, $limit)}]
         }
         while {$high - $low > 1} {
             set middle [expr {($low + $high) / 2}]
-            if {[fits $p $msb $k $R $points $middle]} {
+            if {[fits $p $msb $k $R $middle]} {
                 set high $middle
             } else {
                 set low $middle
@@ -397,7 +408,11 @@ proc ::gledac::split::choose {p msb k R points} {
         }
         set least $high
     }
-    list [whole_bridge $p $msb $k $least] $least
+    set px [whole_bridge $p $msb $k $least]
+    if {$px > $limit} {
+        ::gledac::fail "px $least fits, but the next px with a whole number of bridge units, $px, is past $limit"
+    }
+    list $px $least
 }
 
 # the first px from px on for which Cs is a whole number of bridge units
