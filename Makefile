@@ -1,3 +1,4 @@
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := cdac_unit cdac_dummy cdac_bridge cdac_abut cdac_sw1 cdac_sw109
@@ -5,15 +6,20 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SWITCHES := $(filter cdac_sw%,$(CELLS))
 NETLISTS := $(SWITCHES:%=build/spice/%.spice)
 
-.PHONY: all test clean
+# a failed recipe leaves no target that looks whole
+.DELETE_ON_ERROR:
+.PHONY: all test clean kit
 all: $(GDS) $(NETLISTS)
+
+kit:
+	@test -f $(MAGICRC) || { echo "make: no ihp-sg13g2 kit under PDK_ROOT = $(PDK_ROOT) ($(MAGICRC) is missing); set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
 
 # switch schematics, committed in cells/ and compared by signoff's rebuilt check
 build/spice/cdac_sw%.spice: cells/switch_netlist.tcl
 	@mkdir -p build/spice
 	tclsh cells/switch_netlist.tcl $* $@
 
-build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl
+build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl | kit
 	@mkdir -p build/log
 	CELL=$* $(MAGIC) cells/draw.tcl > build/log/$*.log 2>&1 < /dev/null || { cat build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/log/$*.log; exit 1; }

@@ -10,15 +10,37 @@ The array is not tiled yet. The capacitor leaf cells (doc/cells.rst) and the bot
 |---|---|
 | `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds, and writes the switch schematics to build/spice |
 | `make test` | builds, runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/cdac12.toml` |
-| `bin/gledac weights -n N -m M -p {...}` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
-| `bin/gledac split -p {...} -msb 3 -k 4 -cx auto` | sizes the split array, its LSB excursion, Cx, the switching energy and the LTOP trim (sections 5.1 to 5.3, doc/sizing.rst) |
+| `bin/gledac weights -n N -m M -p "p_1 ... p_M"` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
+| `bin/gledac split -p "p_1 ... p_M" -msb 3 -k 4 -cx auto` | sizes the split array, its LSB excursion, Cx, the switching energy and the LTOP trim (sections 5.1 to 5.3, doc/sizing.rst) |
 | `bin/gledac noise -vref 1.2 -ktc 0.3lsb` | sizes the unit capacitor, estimates the area of the array and sizes the comparator noise of the benches (doc/sizing.rst) |
 
-For example, `bin/gledac weights -n 12 -m 15 -p {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1}` prints the weights of `cdac12`.
+`bin/gledac COMMAND -help` lists the options of a command and their ranges. A list such as `-p` is one argument, so it is quoted in a shell. Each command prints `NAME = VALUE` lines. Bad input is refused with a one-line message on stderr and exit code 1, before any figure is printed.
+
+The examples below run as typed from the root of the repository. Each shows some of the lines that it prints.
+
+```
+$ bin/gledac weights -n 12 -m 15 -p "2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1"
+W = {1744 1002 576 330 190 108 62 36 20 12 6 4 2 2 1}
+OR = 0
+q = {304 174 99 57 32 19 11 6 4 2 2 1 1 0 0}
+
+$ bin/gledac split -p "2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1" -msb 3 -k 4 -cx auto
+C = {872 501 288 660 380 216 124 72 40 24 12 8 4 4}
+px = 39
+Cs = 568.00
+VLSB_MAX = 1.3966
+VLSB_WITHIN_LIMITS = yes
+E_CR2 = 583.84
+
+$ bin/gledac noise -vref 1.2 -ktc 0.3lsb
+UNIT_SIDE = 1.15
+KTC_LSB = 0.0887
+AREA = 96930
+```
 
 ## Tools
 
-The build needs tclsh 8.6, GNU make, Magic and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2). Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
+The build needs tclsh 8.6 with tcllib, GNU make, Magic and the IHP SG13G2 kit. It reads the kit from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` at /opt/pdk unless it is set, and stops with an error naming the path when the kit is missing there. The tcltest suite also runs Magic and ngspice, so it needs both on the path. Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means that the design is signed off. While items are open the last line reads `SIGNOFF OPEN`, and each open item stands in signoff/pending with its reason. The specification is signoff/cdac12.limits.toml, copied unchanged from the project's lock.
 
@@ -31,6 +53,6 @@ Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means t
 | cells/ | leaf cells as Magic Tcl scripts, with a SPICE schematic for each (the switch schematics are written by cells/switch_netlist.tcl) |
 | benches/ | ngspice testbenches run by `signoff` |
 | signoff/ | cdac12.toml, the locked limits and the pending list |
-| tests/ | tcltest files, run by tests/all.tcl; tests/misses lists known failing cases |
+| tests/ | tcltest files, run by tests/all.tcl; tests/misses lists the known failing cases, which are printed and do not fail the run |
 | doc/ | cell descriptions and the design review |
 | .ci/run | installs what is missing and runs `make test` |
