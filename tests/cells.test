@@ -18,6 +18,15 @@ proc gledac::cells::top_metal {dx dy sides corners} {
 proc gledac::cells::site {kind dx dy} {
     lappend ::calls [list site $kind $dx $dy]
 }
+proc gledac::cells::rect {type x0 y0 x1 y1} {
+    lappend ::calls [list rect $type $x0 $y0 $x1 $y1]
+}
+proc gledac::cells::erase_rect {type x0 y0 x1 y1} {
+    lappend ::calls [list erase $type $x0 $y0 $x1 $y1]
+}
+proc gledac::cells::port_label {name type coords} {
+    lappend ::calls [list port $name $type {*}$coords]
+}
 
 # run the grid and return the calls of one kind
 proc drawn {what rows} {
@@ -39,6 +48,71 @@ proc kinds {rows} {
         dict incr counts [lindex $call 1]
     }
     return [lsort -stride 2 $counts]
+}
+
+# the site whose MIM or Metal3 pad is the box, or none
+proc site_of {part box} {
+    dict with gledac::cells::site {}
+    for {set r 0} {$r < 4} {incr r} {
+        for {set c 0} {$c < 4} {incr c} {
+            set dx [expr {$c * $pitch_x}]
+            set dy [expr {$r * $pitch_y}]
+            if {$part eq "mim"} {
+                set place [gledac::cells::mim_box $dx $dy]
+            } else {
+                set place [gledac::cells::shifted $pad3 $dx $dy]
+            }
+            if {[lmap v $place {format %.3f $v}] eq [lmap v $box {format %.3f $v}]} {
+                return $c,$r
+            }
+        }
+    }
+    return none
+}
+
+proc inside {inner outer} {
+    lassign $inner x0 y0 x1 y1
+    lassign $outer u0 v0 u1 v1
+    expr {$x0 >= $u0 - 1e-9 && $y0 >= $v0 - 1e-9 && $x1 <= $u1 + 1e-9 && $y1 <= $v1 + 1e-9}
+}
+
+proc touching {a b} {
+    lassign $a x0 y0 x1 y1
+    lassign $b u0 v0 u1 v1
+    expr {$x0 <= $u1 + 1e-9 && $u0 <= $x1 + 1e-9 && $y0 <= $v1 + 1e-9 && $v0 <= $y1 + 1e-9}
+}
+
+# number of separate pieces that touching boxes form
+proc pieces {boxes} {
+    set left $boxes
+    set count 0
+    while {[llength $left]} {
+        incr count
+        set reached [list [lindex $left 0]]
+        set left [lrange $left 1 end]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            set rest {}
+            foreach box $left {
+                set joined 0
+                foreach other $reached {
+                    if {[touching $box $other]} {
+                        set joined 1
+                        break
+                    }
+                }
+                if {$joined} {
+                    lappend reached $box
+                    set grown 1
+                } else {
+                    lappend rest $box
+                }
+            }
+            set left $rest
+        }
+    }
+    return $count
 }
 
 # site geometry against the kit's rules
@@ -99,6 +173,26 @@ test cells-2.6 {a corner is not cut where the same net lies diagonally} -body {
     }] 0
 } -result {0 0 {} {}}
 
+test cells-2.7 {the cut corner faces the dummy block in each of the four quadrants} -body {
+    set found {}
+    foreach {c0 r0 c r} {0 0 2 2  2 0 1 2  0 2 2 1  2 2 1 1} {
+        set rows {}
+        for {set row 0} {$row < 4} {incr row} {
+            set line {}
+            for {set column 0} {$column < 4} {incr column} {
+                if {$column - $c0 in {0 1} && $row - $r0 in {0 1}} {
+                    lappend line {dummy VSS}
+                } else {
+                    lappend line {unit TOP}
+                }
+            }
+            lappend rows $line
+        }
+        lappend found [lrange [lindex [pulled $rows] [expr {$r * 4 + $c}]] 2 3]
+    }
+    set found
+} -result {{{} bottom_left} {{} bottom_right} {{} top_left} {{} top_right}}
+
 # refused grids
 test cells-3.1 {a site one wide between two other nets is refused} -body {
     gledac::cells::grid {{{dummy VSS} {dummy VSS} {unit TOP} {dummy VSS} {dummy VSS}}}
@@ -131,11 +225,56 @@ test cells-4.1 {the abutment cell holds 9 units, a bridge unit of 4 MIMs and 64 
     lsort -stride 2 $counts
 } -result {bridge 4 dummy 64 unit 9}
 
-test cells-4.2 {the bridge cell is one 2 by 2 sheet on LTOP} -body {
+test cells-4.2 {the bridge cell is a 2 by 2 block of bridge sites, LTOP on a MIM, TOP on a pad and the pads joined on Metal3} -body {
     set ::calls {}
     gledac::cells::bridge
-    lmap call [lsearch -all -inline -index 0 $::calls top] {lrange $call 3 4}
-} -result {{{} {}} {{} {}} {{} {}} {{} {}}}
+    dict with gledac::cells::site {}
+
+    # sites by column and row
+    set places {}
+    foreach call [lsearch -all -inline -index 0 $::calls site] {
+        lassign $call - kind dx dy
+        set c [expr {$dx / $pitch_x}]
+        set r [expr {$dy / $pitch_y}]
+        if {abs($c - round($c)) > 1e-9 || abs($r - round($r)) > 1e-9} {
+            lappend places [list $kind off $dx $dy]
+        } else {
+            lappend places [list $kind [expr {round($c)}],[expr {round($r)}]]
+        }
+    }
+
+    # ports and their sites
+    set ports {}
+    foreach call [lsearch -all -inline -index 0 $::calls port] {
+        lassign $call - name type
+        switch -- $type {
+            m6 { lappend ports [list $name $type mim [site_of mim [lrange $call 3 end]]] }
+            m3 { lappend ports [list $name $type pad [site_of pad [lrange $call 3 end]]] }
+            default { lappend ports [list $name $type] }
+        }
+    }
+
+    # pads under the Metal3 join
+    set joins [lmap call [lsearch -all -inline -index 0 $::calls rect] {
+        if {[lindex $call 1] ne "m3"} continue
+        lrange $call 2 end
+    }]
+    set covered {}
+    foreach place $places {
+        if {[lindex $place 1] eq "off"} {
+            continue
+        }
+        lassign [split [lindex $place 1] ,] c r
+        set pad [gledac::cells::shifted $pad3 [expr {$c * $pitch_x}] [expr {$r * $pitch_y}]]
+        foreach join $joins {
+            if {[inside $pad $join]} {
+                lappend covered [lindex $place 1]
+                break
+            }
+        }
+    }
+    list [lsort $places] [lsort $ports] [lsort $covered] [pieces $joins]
+} -result {{{bridge 0,0} {bridge 0,1} {bridge 1,0} {bridge 1,1}} {{LTOP m6 mim 0,0} {TOP m3 pad 0,0} {VSS m4}} {0,0 0,1 1,0 1,1} 1}
 
 # the drawing script run by Magic
 source [file join $root tests helpers.tcl]

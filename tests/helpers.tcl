@@ -1,10 +1,13 @@
 # run a program, return its exit code, stdout and stderr
 proc execute {args} {
-    lassign [chan pipe] reader writer
-    set code [catch {exec {*}$args 2>@ $writer} output options]
-    close $writer
-    set errors [read -nonewline $reader]
-    close $reader
+    # stderr goes to a file, not a pipe: a pipe is read only after exec
+    # returns, and a child that fills it would block for good
+    set channel [file tempfile path]
+    set code [catch {exec {*}$args 2>@ $channel} output options]
+    seek $channel 0
+    set errors [read -nonewline $channel]
+    close $channel
+    file delete $path
 
     set status 0
     if {$code} {

@@ -63,13 +63,18 @@ test switch-1.4 {a finger count of 0 is refused and nothing is written} -setup {
     list {*}[generate 0 $path] [file exists $path]
 } -result {1 {usage: tclsh cells/switch_netlist.tcl FINGERS OUTPUT (FINGERS a whole number of at least 1)} 0}
 
-test switch-1.5 {a count that is no number is refused} -body {
-    lindex [generate eight [file join [temporaryDirectory] sw8.spice]] 0
-} -result 1
+test switch-1.5 {a count that is no number is refused and nothing is written} -setup {
+    set path [file join [temporaryDirectory] sw8.spice]
+    file delete $path
+} -body {
+    list {*}[generate eight $path] [file exists $path]
+} -cleanup {
+    file delete $path
+} -result {1 {usage: tclsh cells/switch_netlist.tcl FINGERS OUTPUT (FINGERS a whole number of at least 1)} 0}
 
 test switch-1.6 {a missing output is refused} -body {
-    lindex [generate 4] 0
-} -result 1
+    generate 4
+} -result {1 {usage: tclsh cells/switch_netlist.tcl FINGERS OUTPUT (FINGERS a whole number of at least 1)}}
 
 test switch-1.7 {a failed run keeps the schematic written before} -setup {
     set path [makeFile {} keep.spice]
@@ -112,6 +117,15 @@ test switch-2.4 {every decoder net has a track and every input a gate} -body {
     lsort -unique $missing
 } -result {}
 
+# By hand from the decoder of doc/switch.rst: an inverter of f fingers
+# takes 2f + 1 slots with a rail column at its start, and one at its
+# end when f is even. A NAND3 takes 7 slots with a rail column at one
+# end. The gates in order are inverters S(1) D(1), NAND3, R1(1) R2(4),
+# NAND3, V1(4) GNV(1), NAND3, T1(4) GNT(4), so 4 * 3 + 4 * 9 + 3 * 7
+# = 69 slots. S|D, NAND3|R1, R2|NAND3, V1|GNV, NAND3|T1 and T1|GNT
+# share a rail column (S and the second NAND3 turned round). D|NAND3,
+# R1|R2, NAND3|V1 and GNV|NAND3 meet on an output column and take a
+# break, so 69 - 6 + 4 = 67.
 test switch-2.7 {neighbouring gates share their rail columns} -body {
     set slots [gledac::switch::decoder_slots]
     list [llength [lsearch -all -exact $slots b]] [llength $slots]
