@@ -8,7 +8,7 @@ NETLISTS := $(SWITCHES:%=build/spice/%.spice)
 
 # a failed recipe leaves no target that looks whole
 .DELETE_ON_ERROR:
-.PHONY: all test clean kit
+.PHONY: all test clean kit results
 all: $(GDS) $(NETLISTS)
 
 kit:
@@ -27,6 +27,10 @@ build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl | kit
 test: all
 	tclsh tests/all.tcl
 	signoff run signoff/cdac12.toml
+
+# per-corner results of the last signoff run, for doc/results.rst
+results:
+	tclsh doc/results.tcl build/signoff/cdac12 doc/results.rst
 
 clean:
 	rm -rf build

@@ -47,12 +47,10 @@ two such landings must keep 1.64 um (TM1.b), so the pitch is at least
 Via4 cannot sit under the island, because it must keep 0.81 um from the
 MIM.
 
-The plan assumed a pitch of about 2.6 um. At 2.80 um by 3.05 um the
-8,834 sites of the array take about 75,400 um2 instead of 57,900 to
-59,700 um2, which leaves about 24,600 um2 of the 100,000 um2 for the 28
-switches, their decoders and the routing. ``gledac noise`` may still
-change the unit, and ``gledac build`` will print the estimate before it
-tiles.
+The plan assumed a pitch of about 2.6 um. The area of the sites at
+2.80 um by 3.05 um, and what it leaves of the 100,000 um2 for the
+switches and the routing, are given in doc/sizing.rst from ``gledac
+noise``. ``gledac build`` will print the estimate again before it tiles.
 
 A Metal4 frame on VSS lies under the gaps between islands and shields
 them from the bottom-plate lines below. The frame has a hole of 0.77 um

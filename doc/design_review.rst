@@ -102,13 +102,12 @@ First review
        the capacitor sites passes 0.1 mm2
      - high
      - one switch per capacitor and side, 28 in all, with 8 units per
-       finger. The sites measured here are 2.80 um by 3.05 um, so the
-       capacitors take about 75,400 um2. The 28 switch cells take
-       15,240 um2, which leaves about 9,400 um2 for routing
-       (doc/switch.rst)
+       finger (doc/switch.rst). The sites measured here are 2.80 um by
+       3.05 um. The areas of the sites, the switch cells and the routing
+       channels are given in doc/sizing.rst
      - ``cdac_sw1`` and ``cdac_sw109`` in ``signoff run`` (DRC, LVS,
-       extraction, the switch testbench). ``gledac noise`` estimates
-       96,930 um2 with 5 um routing channels and refuses an estimate past
+       extraction, the switch testbench). ``gledac noise`` estimates the
+       array with 5 um routing channels and refuses an estimate past
        100,000 um2 (tests/noise.test, noise-4.*). The tiled array is not
        built yet (pending: gledac:build, cdac12:spec:area)
    * - 11
