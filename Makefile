@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := cdac_unit cdac_dummy cdac_bridge cdac_abut cdac_sw1 cdac_sw109
+CELLS := cdac_unit cdac_dummy cdac_bridge cdac_abut cdac_edge cdac_sw1 cdac_sw109
 GDS := $(CELLS:%=build/gds/%.gds)
 SWITCHES := $(filter cdac_sw%,$(CELLS))
 NETLISTS := $(SWITCHES:%=build/spice/%.spice)

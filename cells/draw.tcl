@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-set procs {cdac_unit unit cdac_dummy dummy cdac_bridge bridge cdac_abut abutment}
+set procs {cdac_unit unit cdac_dummy dummy cdac_bridge bridge cdac_abut abutment cdac_edge edge}
 
 # Magic exits with 0 after an error in a script, so every failure
 # below leaves through exit 1 and the make rule sees it

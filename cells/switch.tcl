@@ -1,7 +1,7 @@
 namespace eval gledac::switch {
     namespace export draw
 
-    # heights in um; the cell is four unit pitches tall
+    # heights in um
     variable height 12.2
     variable rails [dict create \
         vss     {0.00 0.50} \

@@ -2,11 +2,11 @@ Capacitor leaf cells
 ====================
 
 Every capacitor of ``cdac12`` is built from one site, drawn by
-``cells/capcells.tcl`` and placed on a fixed grid. A site holds one
-``cap_cmim`` of 1.15 um by 1.15 um on its own Metal5 island. The unit
-cell, the dummy and the bridge unit differ only in where the two plates
-go. ``cells/draw.tcl`` runs the scripts in Magic, and ``make`` writes
-build/mag and build/gds.
+``cells/capcells.tcl`` and placed on a grid of two steps. A site holds
+one ``cap_cmim`` of 1.15 um by 1.15 um on its own Metal5 island. The
+unit cell, the dummy and the bridge unit differ only in where the two
+plates go. ``cells/draw.tcl`` runs the scripts in Magic, and ``make``
+writes build/mag and build/gds.
 
 Site
 ----
@@ -18,61 +18,79 @@ Site
      - value
      - set by
    * - MIM
-     - 1.15 um by 1.15 um, 1.3225 um2
+     - 1.15 um by 1.15 um, 1.3225 um2, centred in the site
      - MIM.a (1.14 um) and MIM.f (1.30 um2)
    * - unit capacitance
-     - 2.17 fF typical (1.5 fF/um2 and 40 aF/um of edge in the kit model)
+     - 2.168 fF typical (1.5 fF/um2 and 40 aF/um of edge in the kit
+       model)
      - kit model ``cap_cmim``
    * - Metal5 island
-     - 2.35 um square, MIM centred on it
+     - 2.35 um square
      - MIM.c (0.6 um)
-   * - Via4 tab
-     - 0.30 um by 0.46 um below the island, Via4 0.815 um from the MIM
-     - MIM.i of Magic's rule deck (0.81 um)
    * - pitch
-     - 2.80 um (x) by 3.05 um (y), 8.54 um2
-     - TM1.b in x, the tab and 0.24 um of wide Metal5 space in y
+     - 2.59 um in both directions, 6.7081 um2
+     - the island and 0.24 um of Metal5 space (M5.e)
+   * - step where the top-plate net changes
+     - 2.90 um
+     - TV1.d (0.42 um) around the Vmim and TM1.b (1.64 um)
    * - bottom plate
-     - Via4, Metal4 pad, Via3, Metal3 pad (the port BOT)
-     -
+     - Via4, a Metal4 pad, Via3 and a Metal3 pad under the MIM (the port
+       BOT)
+     - inside the island
    * - top plate
-     - TopVia1 over the MIM, TopMetal1 sheet (the port TOP or LTOP)
-     - MIM.d, TM1.a, TM1.b
+     - the MIM contact (Vmim) to the TopMetal1 sheet (the port TOP or
+       LTOP)
+     - TM1.a, TM1.b
+   * - Metal4 frame
+     - VSS, 0.45 um wide along each edge of the site, under the gaps
+       between islands
+     - at least 0.565 um from the Metal4 pad
 
-The x pitch follows from TopMetal1. A landing that faces a site of
-another top-plate net is pulled back to the edge of the MIM contact, and
-two such landings must keep 1.64 um (TM1.b), so the pitch is at least
-1.15 + 1.64 = 2.79 um. The y pitch is the island (2.35 um), the Via4 tab
-(0.46 um) and the space of 0.24 um from the tab to the island below.
-Via4 cannot sit under the island, because it must keep 0.81 um from the
-MIM.
+The rule values are kept in the ``rules`` dict of ``cells/capcells.tcl``
+and the site geometry is derived from them. A Metal5 island of 2.35 um
+with 0.24 um of space gives the pitch of 2.59 um. The bottom-plate stack
+sits under the MIM, inside the island, so the Metal4 frame under the
+gaps has no hole and every gap between islands is shielded from the
+Metal3 bottom-plate lines below.
 
-The plan assumed a pitch of about 2.6 um. The area of the sites at
-2.80 um by 3.05 um, and what it leaves of the 100,000 um2 for the
-switches and the routing, are given in doc/sizing.rst from ``gledac
-noise``. ``gledac build`` will print the estimate again before it tiles.
-
-A Metal4 frame on VSS lies under the gaps between islands and shields
-them from the bottom-plate lines below. The frame has a hole of 0.77 um
-by 1.13 um around each bottom-plate stack, so a small part of each gap
-is not shielded.
+The layout rules (SG13G2 Layout Rules, section 6.11, and the change
+history of revision 0.2) removed the former Via4-to-MIM rule MIM.i, and
+the kit's KLayout deck, which signoff runs, has no such rule. Magic's
+own deck still carries it as a 0.81 um space between Via4 and the
+``mimcap`` type. These cells paint the whole MIM as the contact type
+``mimcc``, which that rule does not name, so Magic's interactive DRC
+reports no error on ``cdac_abut`` (``drc check`` in ``drc(full)``
+style, run on 2026-12-25). A MIM drawn as ``mimcap`` with a smaller
+``mimcc`` on it is flagged by that rule for a Via4 under it. The kit's
+deck and the project's own rule checks are the reference.
 
 Top plates
 ----------
 
-Sites of one top-plate net share one TopMetal1 sheet. Where two sites of
-different nets meet, both landings are pulled back to the MIM contact,
-and where they meet only at a corner, that quadrant of each landing is
-cut. A net region must therefore be at least two sites wide in each
-direction (TM1.a), and the grid procedure refuses a site that is one
-site wide between other nets.
+Sites of one top-plate net share one TopMetal1 sheet. Where two
+neighbouring sites belong to different nets, the column or row boundary
+between them takes the wider step of 2.90 um, and both landings are
+pulled back to 0.055 um outside the MIM. The Vmim cut of Magic's MIM
+contact is 0.42 um and centred, so it lies 0.365 um inside the MIM, and
+the pulled landing keeps 0.42 um of TopMetal1 around it. TV1.d applies,
+since Vmim takes the place of TopVia1 inside a MIM, and the kit's deck
+does not check it there. The two pulled landings are 1.64 um apart
+(TM1.b), and a landing is 1.695 um from the MIM of the other net.
 
-No TopVia1 fits inside the grid. Magic's rules keep TopVia1 1.117 um
-from every MIM contact, and the gap between two MIMs is 1.65 um wide.
-The TopMetal1 of the dummies is therefore taken down to Metal5 and the
-Metal4 frame by a strap at the outer edge of the grid
-(``left_strap``), and ``TOP`` and ``LTOP`` must leave the array through
-sites that carry no MIM. The tiler provides both.
+Where two sites of other nets meet only at a corner, that quadrant of
+each landing is cut in the same way. A sheet crosses a wider step that
+another row or column needs by reaching half of it from each side. A
+site pulled on two opposite sides would leave a landing of 1.26 um,
+narrower than TM1.a (1.64 um), so the grid procedure refuses a site that
+is one site wide between other nets, and the landing width and the rule
+are named in the message.
+
+No TopVia1 fits inside the grid, because Magic's rules keep TopVia1
+1.117 um from every MIM contact. The TopMetal1 of the dummies is
+therefore taken down to Metal5 and to the Metal4 frame by a strap at the
+outer edge of the grid (``left_strap``), and ``TOP`` and ``LTOP`` must
+leave the array through sites that carry no MIM. The tiler provides
+both.
 
 Cells
 -----
@@ -90,7 +108,7 @@ Cells
      - TOP (TopMetal1), BOT (Metal3), VSS (Metal4)
    * - ``cdac_dummy``
      - 1 by 1 site
-     - one MIM, both plates on VSS, no bottom-plate stack
+     - one MIM, both plates on VSS, Metal5 through Via4 to Metal4
      - VSS (TopMetal1 and Metal4, joined by the level above)
    * - ``cdac_bridge``
      - 2 by 2 sites
@@ -102,22 +120,29 @@ Cells
      - 3 by 3 units on TOP, a bridge unit on LTOP, a dummy ring at least
        two sites wide, the VSS strap on the left edge
      - TOP, LTOP, B1 to B9 (Metal3), VSS
+   * - ``cdac_edge``
+     - an LTOP sheet of 6 by 4 sites and two dummy rings
+     - a bridge unit, an LSB unit L1 beside it, an LSB unit L2 behind a
+       Cx unit, 18 Cx units on VCM, VSS dummies 1.64 um from the sheet
+       on its left and lower edges (VSSN) and 4.9 um from it on its
+       right and upper edges (VSSF)
+     - LTOP, TOP, L1, L2, VCM (Metal3), VSS (the frame under the sheet),
+       VSSN, VSSF
 
-The abutment cell exists so that DRC and LVS judge the junctions
-between units, dummies and the bridge unit: pulled sides, cut corners,
-the frame holes that reach into the site below, and the strap. Its TOP
-sheet and the Metal5 plates of its bridge unit are joined by the level
-above, as in the array.
-
-Each cell's schematic (``cells/*.spice``) is written apart from the
-layout. The MIM top plate is the first terminal of ``cap_cmim``.
+``cdac_abut`` makes DRC and LVS judge the junctions between units,
+dummies and the bridge unit: pulled sides, cut corners, the wider steps
+and the strap. ``cdac_edge`` gives the couplings that the tiler needs on
+the LSB side. Its dummy rings are on ports of their own so that the
+extraction separates the two edge distances. Each cell's schematic
+(``cells/*.spice``) is written apart from the layout. The MIM top plate
+is the first terminal of ``cap_cmim``.
 
 Results
 -------
 
-The figures below come from ``make`` and
-``signoff run signoff/cdac12.toml`` on the revision that holds this
-document (signoff 1.6c, 2026-12-24).
+The figures below come from ``make`` and ``signoff run
+signoff/cdac12.toml --only drc,lvs,pex`` on the revision that holds this
+document (signoff 1.6c, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -130,30 +155,36 @@ document (signoff 1.6c, 2026-12-24).
    * - ``cdac_unit``
      - no violation
      - 1 device, 3 ports
-     - 8.54
-     - 2.253
+     - 6.7081
+     - 1.872
    * - ``cdac_dummy``
      - no violation
      - 1 device, 1 port
-     - 8.54
-     - 1.172
+     - 6.7081
+     - 1.005
    * - ``cdac_bridge``
      - no violation
      - 4 devices, 3 ports
-     - 34.16
-     - 7.931
+     - 26.83
+     - 6.362
    * - ``cdac_abut``
      - no violation
      - 77 devices, 12 ports
-     - 687.47
-     - 47.84
+     - 595.24
+     - 41.24
+   * - ``cdac_edge``
+     - no violation
+     - 48 devices, 8 ports
+     - 601.90
+     - 51.68
 
 The planted fault tests/faults/cut_cmim_spacing.patch moves every MIM
-0.05 um towards one edge of its island. The faults check of the same run
-applies it to a copy, rebuilds, and DRC reports MIM.c on every cell.
+0.05 um towards one edge of its island. The faults check of
+``signoff run`` applies it to a copy, rebuilds, and expects DRC to fail
+on MIM.c.
 
 The extracted netlists (build/signoff/cdac12/netlists) give the
-following wiring capacitances.
+following couplings. A unit is 2.168 fF.
 
 .. list-table::
    :header-rows: 1
@@ -162,56 +193,68 @@ following wiring capacitances.
      - value
      - where
    * - TOP to BOT, lone unit
-     - 0.253 fF
+     - 0.202 fF (2.370 fF with the MIM)
      - ``cdac_unit``
    * - TOP to B5, unit with TOP on all sides
-     - 0.306 fF
+     - 0.236 fF (2.404 fF with the MIM)
      - ``cdac_abut``, centre
    * - TOP to B2, B4, B6, B8, one side pulled
-     - 0.226 to 0.255 fF
+     - 0.196 to 0.208 fF
      - ``cdac_abut``, edges
    * - TOP to B1, B3, B7, B9, two sides pulled
-     - 0.182 to 0.202 fF
+     - 0.166 to 0.175 fF
      - ``cdac_abut``, corners
-   * - BOT to VSS, lone unit
-     - 0.730 fF
-     - ``cdac_unit``
+   * - LTOP to L2, LSB unit inside the LTOP sheet
+     - 0.223 fF
+     - ``cdac_edge``
    * - LTOP to TOP across the bridge, per MIM
-     - 0.281 fF (sheet whole), 0.193 fF (pulled on all sides)
-     - ``cdac_bridge``, ``cdac_abut``
-   * - LTOP to VSS, bridge sheet ringed by dummies
-     - 1.58 fF on a perimeter of 16.3 um, 0.097 fF/um
-     - ``cdac_abut``
+     - 0.223 fF inside the LTOP sheet, 0.212 fF alone, 0.166 fF pulled
+       on all sides
+     - ``cdac_edge``, ``cdac_bridge``, ``cdac_abut``
+   * - BOT to VSS, lone unit
+     - 0.559 fF
+     - ``cdac_unit``
+   * - LTOP to VSS TopMetal1 1.64 um away
+     - 2.16 fF on 25.9 um of edge, 0.083 fF/um
+     - ``cdac_edge``, VSSN
+   * - LTOP to VSS TopMetal1 4.9 um away
+     - 0.80 fF on 25.9 um of edge, 0.031 fF/um
+     - ``cdac_edge``, VSSF
+   * - LTOP to the frame under the sheet
+     - 0.55 fF for 24 sites
+     - ``cdac_edge``, VSS
+   * - bridge Metal5 (TOP) to the plate of an LSB unit beside it
+     - 0.491 fF, 0.23 unit
+     - ``cdac_edge``, TOP to L1
+   * - bridge Metal5 (TOP) to the plate of an LSB unit behind a Cx unit
+     - none extracted
+     - ``cdac_edge``, TOP to L2
+   * - bridge Metal5 (TOP) to the Cx plates and their Metal3
+     - 3.59 fF
+     - ``cdac_edge``, TOP to VCM
 
-The LTOP edge figure agrees with the 0.082 fF/um that the plan gives for
-a TopMetal1 edge at 1.64 um from VSS, the rest being the Metal5 and
-Metal4 below the edge.
+The edge figures agree with the 0.082 fF/um at 1.64 um and 0.031 fF/um
+at 4.92 um that the plan takes for a TopMetal1 edge.
 
-Open points for the tiler
--------------------------
+Notes for the tiler
+-------------------
+
+An LSB plate beside the bridge couples 0.23 unit straight to ``TOP``,
+past the bridge, while one behind a Cx unit couples none that the
+extraction resolves. The bridge block is therefore ringed by Cx units,
+whose bottom plates stay at VCM, and the direct coupling of every
+capacitor to ``TOP`` must stay below 0.05 unit.
 
 The parasitic from a top plate to its own bottom plate depends on the
-neighbours. A unit whose landing is pulled on one side carries about
-0.06 fF less, and one pulled on two sides about 0.11 fF less, than a
-unit inside its sheet, which is 3 to 5 percent of a MIM. If the units on
-the edge of the MSB array fell unevenly on the capacitors, C2 could
-differ by several units from its nominal ratio, far past the INL limit.
-The tiler must give each capacitor a share of edge units in proportion
-to its size, or surround the active units with a ring of MIMs on the
-same top net whose bottom plates are fixed (Cx, whose bottom plates
-stay at VCM, can form it on the LSB side). ``gledac build`` compares the
+neighbours. A unit whose landing is pulled on one side carries 0.03 to
+0.04 fF less, and one pulled on two sides 0.06 to 0.07 fF less, than a
+unit inside its sheet, 1.3 to 3.2 percent of a MIM. The units on the
+edge of each active block must be spread over the capacitors in
+proportion to their size, or the active units ringed by MIMs of the same
+top net whose bottom plates are fixed. ``gledac build`` compares the
 extracted capacitance per MIM of the arrays within 0.1 percent.
 
-The plan keeps VSS TopMetal1 at least 4.9 um from the LTOP sheet. A
-dummy next to LTOP is at 1.65 um, as in ``cdac_abut``, so the dummies
-beside LTOP need their TopMetal1 moved away or their MIM left out, and
-the dummy ring of the LSB side has to be planned with that rule.
-
-Nothing above the arrays is kept clear yet. TopMetal2 routing or metal
-fill over the LTOP sheet adds to Cp after sign-off. The array must carry
-no-fill and no-routing regions up to TopMetal2 over both sheets, and the
-datasheet must state the keep-out.
-
-The LTOP ports will also see the sampling switch of the user. Its
-capacitance has to be a fixed load stated in the port table, connected
-in every bench, and counted in the Cp budget and in the trim.
+VSS TopMetal1 1.64 um from LTOP adds 0.083 fF per um of edge to Cp, and
+at 4.9 um 0.031 fF/um, so the VSS dummy ring of the MSB block keeps
+4.9 um from the LTOP sheet, and the LTOP sheet is ringed by Cx units
+instead of dummies.

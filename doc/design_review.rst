@@ -28,7 +28,7 @@ First review
      - every MIM of the array, the bridge included, is one site with its
        own Metal5 island (doc/cells.rst). The extraction of
        ``cdac_abut`` shows that a unit on the edge of its sheet still
-       carries 0.05 to 0.12 fF less than one inside it, so the tiler must
+       carries 0.03 to 0.07 fF less than one inside it, so the tiler must
        balance edge units
      - LVS and extraction of ``cdac_unit``, ``cdac_bridge`` and
        ``cdac_abut`` in ``signoff run``. The comparison of the
@@ -72,10 +72,12 @@ First review
      - a bridge cell's Metal5 beside an LSB cell couples to TOP past the
        bridge (0.4 to 0.5 LSB per edge)
      - medium
-     - VSS dummies ring the bridge cells. ``cdac_abut`` draws the bridge
-       unit inside a dummy ring, and DRC and LVS pass on it
-     - ``cdac_abut`` in ``signoff run``. The ring rule check is not built
-       yet (pending: gledac:rules:dummy_ring_and_shield)
+     - Cx units ring the bridge cells (case 21). In ``cdac_edge`` an LSB
+       plate beside the bridge couples 0.491 fF (0.23 unit) to TOP, and
+       one behind a Cx unit couples none that the extraction resolves
+     - ``cdac_edge`` in ``signoff run`` (doc/cells.rst). The ring rule
+       check and the coupling check of the tiled array are not built yet
+       (pending: gledac:rules:dummy_ring_and_shield, gledac:build)
    * - 7
      - a .noise analysis of the top node reads about twice the sampled
        kT/C noise
@@ -102,8 +104,8 @@ First review
        the capacitor sites passes 0.1 mm2
      - high
      - one switch per capacitor and side, 28 in all, with 8 units per
-       finger (doc/switch.rst). The sites measured here are 2.80 um by
-       3.05 um. The areas of the sites, the switch cells and the routing
+       finger (doc/switch.rst). The sites are 2.59 um square (case 14).
+       The areas of the sites, the switch cells and the routing
        channels are given in doc/sizing.rst
      - ``cdac_sw1`` and ``cdac_sw109`` in ``signoff run`` (DRC, LVS,
        extraction, the switch testbench). ``gledac noise`` estimates the
@@ -121,10 +123,9 @@ First review
      - LTOP TopMetal1 beside VSS TopMetal1 at 1.64 um adds 23 to 25 units
        of Cp
      - medium
-     - VSS TopMetal1 keeps at least 4.9 um from LTOP. ``cdac_abut``
-       measures 0.097 fF/um for an LTOP edge beside dummies at 1.65 um,
-       close to the plan's 0.082 fF/um, so the dummies beside LTOP must
-       change (doc/cells.rst)
+     - VSS TopMetal1 keeps at least 4.9 um from LTOP. ``cdac_edge``
+       measures 0.083 fF/um for an LTOP edge 1.64 um from VSS TopMetal1
+       and 0.031 fF/um at 4.9 um, as the plan takes (doc/cells.rst)
      - ``gledac split -cp`` takes the trim range of 30 units
        (tests/split.test, split-5.2, split-5.3). The tiler is not built
        yet (pending: gledac:build, gledac:lsb_parasitic_trim)
@@ -142,10 +143,11 @@ First review
 Second set of cases
 -------------------
 
-Both cases hold for the plan. Neither part is built yet, so the rule is
-written into doc/cells.rst, and the array's rows in signoff/pending
-(gledac:build, gledac:lsb_parasitic_trim and
-cdac12:spec:inl_max) stay open until the tiled array is judged with them.
+Both cases hold for the plan and return as cases 16 and 17 of the
+review of the change below. Neither part is built yet, and the array's
+rows in signoff/pending (gledac:build, gledac:lsb_parasitic_trim and
+cdac12:spec:inl_max) stay open until the tiled array is judged with
+them.
 
 .. list-table::
    :header-rows: 1
@@ -191,10 +193,12 @@ Found during the work
        OR_EQ16 beside OR from eq. (11), and stops if they differ
      - tests/weights.test
    * - 2
-     - the plan's pitch of about 2.6 um leaves out the pulled TopMetal1
-       landings (TM1.b) and the Via4 tab (0.81 um from the MIM)
+     - the first cells, at 2.80 um by 3.05 um, kept the Via4 tab 0.81 um
+       from the MIM after a rule that the layout rules have since
+       removed
      - medium
-     - the pitch is 2.80 um by 3.05 um
+     - the cells are redrawn at 2.59 um with the stack under the MIM
+       (case 14)
      - tests/cells.test, DRC of every leaf cell
    * - 3
      - no TopVia1 fits inside the grid (1.117 um from every MIM contact
@@ -207,7 +211,7 @@ Found during the work
        build``
    * - 4
      - the top-to-bottom parasitic of a unit depends on its neighbours
-       (0.306 fF inside a sheet, 0.182 fF at a corner)
+       (0.236 fF inside a sheet, 0.166 fF at a corner)
      - high
      - the tiler balances edge units among the capacitors or rings the
        active units with MIMs of the same top net (doc/cells.rst)
@@ -228,3 +232,113 @@ Found during the work
      - each summary of the switch testbench adds the sum of its inputs
        at zero weight, so that it fails with any failed input
      - tests/bench.test
+   * - 7
+     - the LSB excursion was taken over a sweep of sampled inputs, which
+       missed the worst input by up to 0.13 mV, so the px of ``-cx auto``
+       moved between 36 and 39 with the count of inputs (36 at 3,992 to
+       4,000 and at 8,001 inputs, 39 at 4,001)
+     - medium
+     - the excursion is taken over intervals of the input on which each
+       decision path holds, so it does not depend on a count of inputs
+       (doc/sizing.rst)
+     - tests/split.test (split-2.8 against a sweep, split-3.4 with 101
+       inputs)
+   * - 8
+     - tcllib's ``math::statistics::Inverse-cdf-normal`` interpolates a
+       table that ends near z = 5.16, short of the 5.374 that the
+       comparator noise needs
+     - medium
+     - the normal quantile comes from tcllib's ``math::special::invnorm``
+     - tests/noise.test (noise-2.3 against mpmath down to a tail of
+       1e-15)
+
+Review of the change to pitch, LTOP load and keep-out
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or issue part
+   * - 14
+     - at 2.80 um by 3.05 um the array's floorplan takes about
+       101,400 um2
+     - high
+     - sites of 2.59 um with the bottom-plate stack under the MIM, as the
+       layout rules allow since MIM.i was removed (doc/cells.rst)
+     - DRC, LVS and extraction of the four capacitor cells and
+       ``cdac_edge`` in ``signoff run``; ``gledac noise`` estimates the
+       area from the new site (tests/noise.test, noise-4.*). The area of
+       the tiled array is not measured yet (pending: cdac12:spec:area)
+   * - 15
+     - the kit's deck passed Metal5 islands 0.23 um apart, under M5.e
+     - high
+     - the project's own wide-metal space check, ``gledac rules``, runs
+       on every leaf cell
+     - tests/rules.test (Metal5 islands at 0.235 um fail and at 0.24 um
+       pass); the ``rules`` target of ``make test``
+   * - 16
+     - a sampling switch on LTOP adds about 30 fF that no bench carries
+     - high
+     - a fixed external load of 10 fF on each LTOP in the port table, the
+       trim and every bench
+     - not built yet (pending: gledac:build, gledac:lsb_parasitic_trim,
+       cdac12:spec:inl_max)
+   * - 17
+     - metal or fill over the LTOP sheet after sign-off changes Cp
+     - high
+     - nofill layers from Metal1 to TopMetal2 and an OBS on TopMetal2
+       over both arrays, required by the rule check and stated in the
+       datasheet
+     - not built yet (pending: gledac:build,
+       gledac:rules:dummy_ring_and_shield, gledac:datasheet)
+   * - 18
+     - a landing pulled to the MIM edge encloses the Vmim by only
+       0.365 um, under TV1.d
+     - medium
+     - a step of 2.90 um where the top-plate net changes, with landings
+       0.055 um past the MIM
+     - tests/cells.test (cells-1.2, cells-2.*); DRC of ``cdac_abut``
+   * - 19
+     - C0 + Cx cannot ring the LSB side, so VSS dummies would sit beside
+       LTOP
+     - high
+     - Cx is at least the ring's site count plus the trim range, and
+       ``split -cx auto`` takes the larger of that and the excursion
+       bound
+     - not built yet (pending: gledac:build)
+   * - 20
+     - an off NMOS as the LTOP load leaks about 6 LSB of charge over a
+       conversion at ff_hot
+     - high
+     - the bench load has drain and source on LTOP, and the port table
+       states at most 1 nA of leakage at 125 C
+     - not built yet (pending: cdac12:spec:settle_c*, gledac:datasheet)
+   * - 21
+     - a one-site VSS ring round the bridge cannot be drawn, and a
+       two-site ring adds about 20 units of Cp
+     - medium
+     - Cx units ring the bridge block, their Metal5 at VCM shielding the
+       bridge's TOP plate from the LSB plates
+     - ``cdac_edge`` (an LSB plate behind a Cx unit couples none to TOP
+       that the extraction resolves). The coupling check of the tiled
+       array is not built yet (pending: gledac:build)
+   * - 22
+     - the CI budget does not close with the leaf cells at 27 minutes
+       and the array's share added
+     - medium
+     - budgets per stage, and the switch bench split into a dead-time
+       deck and a settling deck
+     - not built yet (pending: gledac:build)
+   * - 23
+     - one rc transient of the array's size takes about 273 s, so the
+       planned bench runs need 4.8 times the bench budget
+     - high
+     - ``option klu`` in every bench, rc and the transistor switches
+       only where settling is judged, a lighter netlist elsewhere
+     - not built yet (pending: cdac12:spec:settle_c*,
+       gledac:weights_vs_steps)

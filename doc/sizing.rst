@@ -127,13 +127,13 @@ with its own ``-msb`` and ``-k``.
    * - capacitance per side, C_t
      - 8.526 pF, 4.524 pF at typ
    * - sites
-     - 7,866 active units, 8,834 sites of 8.54 um2, 75,442 um2
+     - 7,866 active units, 8,834 sites of 6.7081 um2, 59,259 um2
    * - switches
      - 28 cells, 15,241 um2
    * - routing channels
      - 5 um beside each row of switches, 6,246 um2
    * - array estimate
-     - 96,930 um2, against the limit of 100,000 um2
+     - 80,747 um2, against the limit of 100,000 um2
    * - comparator noise for trnoise
      - 81.8 uV rms (0.1396 LSB), a step of 1 ns
 
@@ -145,9 +145,10 @@ k^2. The chosen unit gives a sigma of 0.52 LSB there. The estimate places
 each of the MSB array, the LSB array with C0 and Cx, and the bridge
 cells of each side on a near-square block with a dummy ring one site
 wide, and takes the site and switch sizes measured on the drawn cells.
-The margin to the area limit is about 3,000 um2, so the tiler must keep
-its routing channels narrow. A channel of 7.5 um already passes the
-limit, and the command refuses such an estimate.
+The estimate leaves out the wider steps where the top-plate net changes,
+the keep-out between the MSB ring and the LTOP sheet and the Cx ring,
+which ``gledac build`` counts in its floorplan. A channel of 20.5 um
+would pass the limit, and the command refuses such an estimate.
 
 The comparator noise leaves 0.75 q_i LSB of each comparison with q_i > 0
 after the settling allowance of q_i / 4. The least of these is 0.75 LSB,

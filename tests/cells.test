@@ -12,8 +12,8 @@ foreach command {box paint erase label port} {
 source [file join $root cells capcells.tcl]
 
 set calls {}
-proc gledac::cells::top_metal {dx dy sides corners} {
-    lappend ::calls [list top $dx $dy [dict filter $sides value 1] [lsort $corners]]
+proc gledac::cells::top_metal {dx dy sides corners reach} {
+    lappend ::calls [list top $dx $dy [dict filter $sides value 1] [lsort $corners] $reach]
 }
 proc gledac::cells::site {kind dx dy} {
     lappend ::calls [list site $kind $dx $dy]
@@ -42,6 +42,12 @@ proc pulled {rows} {
     }
 }
 
+proc reaches {rows} {
+    lmap call [drawn top $rows] {
+        lmap value [lindex $call 5] {format %g $value}
+    }
+}
+
 proc kinds {rows} {
     set counts [dict create]
     foreach call [drawn site $rows] {
@@ -55,12 +61,12 @@ proc site_of {part box} {
     dict with gledac::cells::site {}
     for {set r 0} {$r < 4} {incr r} {
         for {set c 0} {$c < 4} {incr c} {
-            set dx [expr {$c * $pitch_x}]
-            set dy [expr {$r * $pitch_y}]
+            set dx [expr {$c * $pitch}]
+            set dy [expr {$r * $pitch}]
             if {$part eq "mim"} {
                 set place [gledac::cells::mim_box $dx $dy]
             } else {
-                set place [gledac::cells::shifted $pad3 $dx $dy]
+                set place [gledac::cells::shifted $pad $dx $dy]
             }
             if {[lmap v $place {format %.3f $v}] eq [lmap v $box {format %.3f $v}]} {
                 return $c,$r
@@ -116,28 +122,36 @@ proc pieces {boxes} {
 }
 
 # site geometry against the kit's rules
-test cells-1.1 {the MIM is 1.15 um square, centred, with 0.6 um of Metal5 around it} -body {
+test cells-1.1 {the MIM is 1.15 um square, centred, with 0.6 um of Metal5 around it (MIM.c)} -body {
     dict with gledac::cells::site {}
     lassign [gledac::cells::mim_box 0 0] x0 y0 x1 y1
     list [format %.3f [expr {$x1 - $x0}]] [format %.3f [expr {$y1 - $y0}]] \
-        [format %.3f [expr {$x0 - $island_x0}]] \
-        [format %.3f [expr {$pitch_x - $island_x0 - $x1}]] \
-        [format %.3f [expr {$y0 - $island_y0}]] \
-        [format %.3f [expr {$island_y0 + 2 * 0.6 + $mim - $y1}]]
+        [format %.3f [expr {$x0 - $island}]] [format %.3f [expr {$pitch - $island - $x1}]] \
+        [format %.3f [expr {$y0 - $island}]] [format %.3f [expr {$pitch - $island - $y1}]]
 } -result {1.150 1.150 0.600 0.600 0.600 0.600}
 
-test cells-1.2 {a landing pulled to the MIM keeps 1.64 um from its neighbour's} -body {
+test cells-1.2 {pitch and step: islands 0.24 um apart (M5.e), landings around a centred 0.42 um Vmim keep 0.42 um (TV1.d) and 1.64 um apart (TM1.b)} -body {
     dict with gledac::cells::site {}
     lassign [gledac::cells::mim_box 0 0] x0 y0 x1 y1
-    list [expr {$pitch_x - ($x1 - $x0) >= 1.64}] [expr {$pitch_y - ($y1 - $y0) >= 1.64}]
-} -result {1 1}
+    set vmim0 [expr {($x0 + $x1) / 2.0 - 0.21}]
+    set landing0 [expr {$x0 - $landing}]
+    set landing1 [expr {$x1 + $landing}]
+    list $pitch $step [format %.3f [expr {$pitch - ($pitch - 2 * $island)}]] \
+        [format %.3f [expr {$vmim0 - $landing0}]] \
+        [format %.3f [expr {$step + $landing0 - $landing1}]]
+} -result {2.59 2.9 0.240 0.420 1.640}
 
-test cells-1.3 {Metal5 islands of neighbouring sites keep 0.24 um, tab included} -body {
+test cells-1.3 {the bottom-plate stack lies under the MIM, its Metal4 pad at least 0.24 um from the frame} -body {
     dict with gledac::cells::site {}
-    set island_top [expr {$island_y0 + 2 * 0.6 + $mim}]
-    list [format %.3f [expr {2 * $island_x0}]] \
-        [format %.3f [expr {$pitch_y + [lindex $tab 1] - $island_top}]]
-} -result {0.450 0.240}
+    set mim [gledac::cells::mim_box 0 0]
+    lassign $pad px0 py0 px1 py1
+    list [inside $pad $mim] [inside $via4 $pad] [inside $via3 $pad] \
+        [expr {min($px0, $py0) - $frame >= 0.24 && $pitch - $frame - max($px1, $py1) >= 0.24}]
+} -result {1 1 1 1}
+
+test cells-1.4 {columns step 2.59 um within a net and 2.90 um where it changes} -body {
+    gledac::cells::offsets {0 1 0 1 1}
+} -result {0.0 2.59 5.49 8.08 10.98 13.88}
 
 # neighbours
 test cells-2.1 {a lone site keeps its whole sheet} -body {
@@ -146,16 +160,16 @@ test cells-2.1 {a lone site keeps its whole sheet} -body {
 
 test cells-2.2 {a unit left of a dummy: both facing sides are pulled} -body {
     pulled {{{unit TOP} {unit TOP} {dummy VSS} {dummy VSS}}}
-} -result {{0 0 {} {}} {2.8 0 right {}} {5.6 0 left {}} {8.4 0 {} {}}}
+} -result {{0 0 {} {}} {2.59 0 right {}} {5.49 0 left {}} {8.08 0 {} {}}}
 
 test cells-2.3 {a dummy left of a unit: both facing sides are pulled} -body {
     pulled {{{dummy VSS} {dummy VSS} {unit TOP} {unit TOP}}}
-} -result {{0 0 {} {}} {2.8 0 right {}} {5.6 0 left {}} {8.4 0 {} {}}}
+} -result {{0 0 {} {}} {2.59 0 right {}} {5.49 0 left {}} {8.08 0 {} {}}}
 
 test cells-2.4 {rows: a bridge unit below a unit and above it} -body {
     list [pulled {{{bridge LTOP}} {{bridge LTOP}} {{unit TOP}} {{unit TOP}}}] \
         [pulled {{{unit TOP}} {{unit TOP}} {{bridge LTOP}} {{bridge LTOP}}}]
-} -result {{{0 0 {} {}} {0 3.05 top {}} {0 6.1 bottom {}} {0 9.15 {} {}}} {{0 0 {} {}} {0 3.05 top {}} {0 6.1 bottom {}} {0 9.15 {} {}}}}
+} -result {{{0 0 {} {}} {0 2.59 top {}} {0 5.49 bottom {}} {0 8.08 {} {}}} {{0 0 {} {}} {0 2.59 top {}} {0 5.49 bottom {}} {0 8.08 {} {}}}}
 
 test cells-2.5 {a net met only diagonally gets its corner cut} -body {
     pulled {
@@ -164,7 +178,7 @@ test cells-2.5 {a net met only diagonally gets its corner cut} -body {
         {{unit TOP} {unit TOP} {dummy VSS} {dummy VSS}}
         {{unit TOP} {unit TOP} {dummy VSS} {dummy VSS}}
     }
-} -match glob -result {* {2.8 3.05 {} top_right} *}
+} -match glob -result {* {2.59 2.59 {} top_right} *}
 
 test cells-2.6 {a corner is not cut where the same net lies diagonally} -body {
     lindex [pulled {
@@ -193,10 +207,18 @@ test cells-2.7 {the cut corner faces the dummy block in each of the four quadran
     set found
 } -result {{{} bottom_left} {{} bottom_right} {{} top_left} {{} top_right}}
 
+test cells-2.8 {a sheet crosses a wider step by reaching half of it from each side, none at the grid edge} -body {
+    reaches {
+        {{unit TOP} {unit TOP} {unit TOP}}
+        {{unit TOP} {unit TOP} {dummy VSS}}
+        {{unit TOP} {unit TOP} {dummy VSS}}
+    }
+} -result {{0 0 0 0.155} {0 0.155 0 0.155} {0.155 0 0 0.155} {0 0 0.155 0} {0 0.155 0.155 0} {0.155 0 0.155 0} {0 0 0 0} {0 0.155 0 0} {0.155 0 0 0}}
+
 # refused grids
 test cells-3.1 {a site one wide between two other nets is refused} -body {
     gledac::cells::grid {{{dummy VSS} {dummy VSS} {unit TOP} {dummy VSS} {dummy VSS}}}
-} -returnCodes error -result {site 2,0 on TOP is one site wide between other top-plate nets; TM1.a needs two}
+} -returnCodes error -result {site 2,0 on TOP is one site wide between other top-plate nets; its landing of 1.260 um is narrower than TM1.a (1.64 um)}
 
 test cells-3.2 {the same in a column} -body {
     gledac::cells::grid {{{dummy VSS}} {{unit TOP}} {{dummy VSS}}}
@@ -234,8 +256,8 @@ test cells-4.2 {the bridge cell is a 2 by 2 block of bridge sites, LTOP on a MIM
     set places {}
     foreach call [lsearch -all -inline -index 0 $::calls site] {
         lassign $call - kind dx dy
-        set c [expr {$dx / $pitch_x}]
-        set r [expr {$dy / $pitch_y}]
+        set c [expr {$dx / $pitch}]
+        set r [expr {$dy / $pitch}]
         if {abs($c - round($c)) > 1e-9 || abs($r - round($r)) > 1e-9} {
             lappend places [list $kind off $dx $dy]
         } else {
@@ -265,9 +287,9 @@ test cells-4.2 {the bridge cell is a 2 by 2 block of bridge sites, LTOP on a MIM
             continue
         }
         lassign [split [lindex $place 1] ,] c r
-        set pad [gledac::cells::shifted $pad3 [expr {$c * $pitch_x}] [expr {$r * $pitch_y}]]
+        set box [gledac::cells::shifted $pad [expr {$c * $pitch}] [expr {$r * $pitch}]]
         foreach join $joins {
-            if {[inside $pad $join]} {
+            if {[inside $box $join]} {
                 lappend covered [lindex $place 1]
                 break
             }
@@ -275,6 +297,24 @@ test cells-4.2 {the bridge cell is a 2 by 2 block of bridge sites, LTOP on a MIM
     }
     list [lsort $places] [lsort $ports] [lsort $covered] [pieces $joins]
 } -result {{{bridge 0,0} {bridge 0,1} {bridge 1,0} {bridge 1,1}} {{LTOP m6 mim 0,0} {TOP m3 pad 0,0} {VSS m4}} {0,0 0,1 1,0 1,1} 1}
+
+test cells-4.3 {the edge cell holds a bridge unit, 20 units on LTOP and 24 dummies, with L1 beside the bridge and L2 behind a Cx unit} -body {
+    set ::calls {}
+    gledac::cells::edge
+    set counts [dict create]
+    foreach call [lsearch -all -inline -index 0 $::calls site] {
+        dict incr counts [lindex $call 1]
+    }
+    dict with gledac::cells::site {}
+    set ports [dict create]
+    foreach call [lsearch -all -inline -index 0 $::calls port] {
+        lassign $call - name type
+        if {$name in {L1 L2 TOP}} {
+            dict set ports $name [site_of pad [lrange $call 3 end]]
+        }
+    }
+    list [lsort -stride 2 $counts] [dict get $ports TOP] [dict get $ports L1] [dict get $ports L2]
+} -result {{bridge 4 dummy 24 unit 20} 1,1 0,1 none}
 
 # the drawing script run by Magic
 source [file join $root tests helpers.tcl]
@@ -299,7 +339,7 @@ test cells-5.1 {Magic refuses a cell that the scripts do not draw} -setup {
 } -cleanup {
     cd $here
     removeDirectory draw
-} -result {1 {draw.tcl: cdac_spare: no cell "cdac_spare" (cells: cdac_unit cdac_dummy cdac_bridge cdac_abut and cdac_swN, N fingers)} {}}
+} -result {1 {draw.tcl: cdac_spare: no cell "cdac_spare" (cells: cdac_unit cdac_dummy cdac_bridge cdac_abut cdac_edge and cdac_swN, N fingers)} {}}
 
 test cells-5.2 {Magic draws the unit cell and writes its views} -setup {
     set directory [makeDirectory draw]

@@ -94,10 +94,10 @@ test noise-3.4 {a unit past the kit's least makes the estimate too large, and it
 } -result {1 {} 1}
 
 # area
-test noise-4.1 {8,834 sites of 2.80 by 3.05 um, as in the plan} -body {
+test noise-4.1 {8,834 sites of 2.59 by 2.59 um, as in the plan} -body {
     list [dict get $plain ACTIVE_UNITS] [dict get $plain SITES] [dict get $plain SITE_UM2] \
         [dict get $plain FINGERS]
-} -result {7866 8834 8.5400 {109 63 36 83 48 27 16 9 5 3 2 1 1 1}}
+} -result {7866 8834 6.7081 {109 63 36 83 48 27 16 9 5 3 2 1 1 1}}
 
 test noise-4.2 {switches by hand from the finger table} -body {
     set row 0.0
@@ -107,18 +107,18 @@ test noise-4.2 {switches by hand from the finger table} -body {
     near [dict get $plain SWITCH_AREA] [expr {2 * 12.2 * $row}] 1e-4
 } -result 1
 
-test noise-4.3 {a channel of 7.4 um stays just within 100,000 um2, by hand from the sites and the finger table} -body {
+test noise-4.3 {a channel of 20.4 um stays just within 100,000 um2, by hand from the sites and the finger table} -body {
     set row 0.0
     foreach count {109 63 36 83 48 27 16 9 5 3 2 1 1 1} {
         set row [expr {$row + 30.41 + 0.51 * ($count - 1)}]
     }
-    set area [expr {8834 * 2.80 * 3.05 + 2 * $row * (12.2 + 7.4)}]
-    list [format %.0f $area] [dict get [noise_run -vref 1.2 -ktc 0.3lsb -channel 7.4 -cx 39] AREA]
-} -result {99928 99928}
+    set area [expr {8834 * 2.59 * 2.59 + 2 * $row * (12.2 + 20.4)}]
+    list [format %.0f $area] [dict get [noise_run -vref 1.2 -ktc 0.3lsb -channel 20.4 -cx 39] AREA]
+} -result {99986 99986}
 
-test noise-4.4 {a channel of 7.5 um is just past 100,000 um2 and refused before any figure, naming the estimate} -body {
-    run noise -vref 1.2 -ktc 0.3lsb -channel 7.5 -cx 39
-} -result {1 {} {gledac: the array estimate of 100053 um2 is past 100000 um2}}
+test noise-4.4 {a channel of 20.5 um is just past 100,000 um2 and refused before any figure, naming the estimate} -body {
+    run noise -vref 1.2 -ktc 0.3lsb -channel 20.5 -cx 39
+} -result {1 {} {gledac: the array estimate of 100111 um2 is past 100000 um2}}
 
 test noise-4.6 {the other printed figures by hand} -body {
     set units [expr {1661 + 1544 + 4 + 156 + 568}]
@@ -128,7 +128,7 @@ test noise-4.6 {the other printed figures by hand} -body {
         [near [dict get $plain DNL_SIGMA] [expr {sqrt(2.0 * (1661 + 1544 / 16.0)) * 0.01 / 1.15}] 1e-3] \
         [near [dict get $plain C_SIDE_PF] [expr {$units * 2.16775e-3}] 1e-4] \
         [near [dict get $plain CT_PF] [expr {2087.0 * 2.16775e-3}] 1e-3] \
-        [near [dict get $plain SITE_AREA] [expr {8834 * 2.80 * 3.05}] 1e-4] \
+        [near [dict get $plain SITE_AREA] [expr {8834 * 2.59 * 2.59}] 1e-4] \
         [near [dict get $plain CHANNEL_AREA] [expr {2 * 5.0 * [dict get $plain SWITCH_AREA] / (2 * 12.2)}] 1e-3]
 } -result {1 1 1 1 1 1 1 1}
 

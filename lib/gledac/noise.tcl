@@ -16,11 +16,11 @@ namespace eval ::gledac::noise {
     variable least_width 1.14
     variable least_area 1.30
 
-    # layout figures measured on the drawn cells (doc/cells.rst and
-    # doc/switch.rst): the site around a MIM of side s is s + 1.65 by
-    # s + 1.90 um, a switch is 30.41 + 0.51 (fingers - 1) um by 12.2 um
-    variable site_margin_x 1.65
-    variable site_margin_y 1.90
+    # layout figures of the drawn cells (doc/cells.rst and
+    # doc/switch.rst): the site around a MIM of side s is its island,
+    # s + 2 MIM.c, and the Metal5 space of M5.e, in both directions; a
+    # switch is 30.41 + 0.51 (fingers - 1) um by 12.2 um
+    variable site_margin 1.44
     variable switch_base 30.41
     variable switch_finger 0.51
     variable switch_height 12.2
@@ -119,15 +119,14 @@ proc ::gledac::noise::sites {sizes} {
 # with fingers from the units of each capacitor, and a routing channel
 # of the given width beside each side's row of switches
 proc ::gledac::noise::area {sizes side channel} {
-    variable site_margin_x
-    variable site_margin_y
+    variable site_margin
     variable switch_base
     variable switch_finger
     variable switch_height
     variable units_per_finger
     dict with sizes {}
     lassign [sites $sizes] active total
-    set site [expr {($side + $site_margin_x) * ($side + $site_margin_y)}]
+    set site [expr {pow($side + $site_margin, 2)}]
     set site_area [expr {$total * $site}]
     set row 0.0
     set fingers {}

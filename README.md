@@ -35,7 +35,7 @@ E_CR2 = 583.84
 $ bin/gledac noise -vref 1.2 -ktc 0.3lsb
 UNIT_SIDE = 1.15
 KTC_LSB = 0.0887
-AREA = 96930
+AREA = 80747
 ```
 
 ## Tools
