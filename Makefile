@@ -8,7 +8,7 @@ NETLISTS := $(SWITCHES:%=build/spice/%.spice)
 
 # a failed recipe leaves no target that looks whole
 .DELETE_ON_ERROR:
-.PHONY: all test clean kit results
+.PHONY: all test clean kit results rules
 all: $(GDS) $(NETLISTS)
 
 kit:
@@ -24,7 +24,12 @@ build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl | kit
 	CELL=$* $(MAGIC) cells/draw.tcl > build/log/$*.log 2>&1 < /dev/null || { cat build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/log/$*.log; exit 1; }
 
-test: all
+# the project's wide-metal space check on every leaf cell; a rules/
+# folder exists, so the target is phony
+rules: $(GDS)
+	@status=0; for cell in $(CELLS); do echo "$$cell:"; bin/gledac rules build/gds/$$cell.gds || status=1; done; exit $$status
+
+test: all rules
 	tclsh tests/all.tcl
 	signoff run signoff/cdac12.toml
 

@@ -13,6 +13,8 @@ The array is not tiled yet. The capacitor leaf cells (doc/cells.rst) and the bot
 | `bin/gledac weights -n N -m M -p "p_1 ... p_M"` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
 | `bin/gledac split -p "p_1 ... p_M" -msb 3 -k 4 -cx auto` | sizes the split array, its LSB excursion, Cx, the switching energy and the LTOP trim (sections 5.1 to 5.3, doc/sizing.rst) |
 | `bin/gledac noise -vref 1.2 -ktc 0.3lsb` | sizes the unit capacitor, estimates the area of the array and sizes the comparator noise of the benches (doc/sizing.rst) |
+| `bin/gledac rules FILE.gds ?-top CELL?` | measures the wide-metal space rules of the specification on a layout with KLayout (rules/metal_space.py), prints each violation with its layer and place, and exits 1 on any |
+| `make rules` | runs `gledac rules` on every leaf cell; `make test` runs it before the tcltest suite |
 
 `bin/gledac COMMAND -help` lists the options of a command and their ranges. A list such as `-p` is one argument, so it is quoted in a shell. Each command prints `NAME = VALUE` lines. Bad input is refused with a one-line message on stderr and exit code 1, before any figure is printed.
 
@@ -40,7 +42,7 @@ AREA = 80747
 
 ## Tools
 
-The build needs tclsh 8.6 with tcllib, GNU make, Magic and the IHP SG13G2 kit. It reads the kit from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` at /opt/pdk unless it is set, and stops with an error naming the path when the kit is missing there. The tcltest suite also runs Magic and ngspice, so it needs both on the path. Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
+The build needs tclsh 8.6 with tcllib, GNU make, Magic and the IHP SG13G2 kit. It reads the kit from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` at /opt/pdk unless it is set, and stops with an error naming the path when the kit is missing there. The tcltest suite also runs Magic and ngspice, so it needs both on the path. `make test` takes about 15 minutes on two cores, most of it in the switch testbench and the planted faults (14.5 minutes in a `.ci/run` of commit 96da01a on a fresh clone held to two cores, with an empty HOME). Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means that the design is signed off. While items are open the last line reads `SIGNOFF OPEN`, and each open item stands in signoff/pending with its reason. The specification is signoff/cdac12.limits.toml, copied unchanged from the project's lock.
 
@@ -52,6 +54,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means t
 | lib/gledac/ | the Tcl package |
 | cells/ | leaf cells as Magic Tcl scripts, with a SPICE schematic for each (the switch schematics are written by cells/switch_netlist.tcl) |
 | benches/ | ngspice testbenches run by `signoff` |
+| rules/ | the project's own layout rule checks, KLayout Python run by `gledac rules` |
 | signoff/ | cdac12.toml, the locked limits and the pending list |
 | tests/ | tcltest files, run by tests/all.tcl; tests/misses lists the known failing cases, which are printed and do not fail the run |
 | doc/ | cell descriptions and the design review |
