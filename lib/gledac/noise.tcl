@@ -149,7 +149,7 @@ proc ::gledac::noise::area {sizes side channel} {
 # any of those comparisons stays below rate per conversion.
 proc ::gledac::noise::trnoise {sizes vref rate cycle} {
     dict with sizes {}
-    lassign [margins [dict get [::gledac::redundancy::describe $N $M $p] q]] least count
+    lassign [margins $q] least count
     set z [z_of [expr {$rate / (2.0 * $count)}]]
     set sigma_lsb [expr {$least / $z}]
     set lsb [expr {2.0 * $vref / (1 << $N)}]

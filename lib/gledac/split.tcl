@@ -79,7 +79,8 @@ proc ::gledac::split::sizes {p msb k px} {
 
     dict create N $N M $M m $m k $k px $px p $p C $C C0 $C0 Cx $Cx Cs $Cs \
         c_msb $c_msb c_lsb $c_lsb p_msb $p_msb p_lsb $p_lsb p0 $p0 \
-        mu $mu rho $rho k_t $k_t z0 [expr {$p0 - 1}] OR [expr {1 - $p0}]
+        mu $mu rho $rho k_t $k_t z0 [expr {$p0 - 1}] OR [expr {1 - $p0}] \
+        q [dict get $description q]
 }
 
 # Change of the top node and of the LSB node of one side for a bottom
@@ -126,7 +127,6 @@ proc ::gledac::split::excursion {array R errors} {
     variable error_share
     dict with array {}
     lassign [gains $array] top lsb
-    set q [dict get [::gledac::redundancy::describe $N $M $p] q]
     set step [expr {[lindex $top end] * $R / [lindex $p end]}]
     # intervals that meet within rounding count as met
     set slack [expr {1e-9 * $step}]
