@@ -9,7 +9,24 @@ NETLISTS := $(SWITCHES:%=build/spice/%.spice)
 # a failed recipe leaves no target that looks whole
 .DELETE_ON_ERROR:
 .PHONY: all test clean kit results rules
-all: $(GDS) $(NETLISTS)
+all: $(GDS) $(NETLISTS) build/gds/cdac12.gds
+
+# the array: gledac build plans it and writes its netlist and the Magic
+# script that draws it
+ARRAY_SOURCES := bin/gledac $(wildcard lib/gledac/*.tcl) cells/capcells.tcl cells/switch.tcl
+build/cdac12/tile.tcl build/spice/cdac12.spice &: $(ARRAY_SOURCES)
+	@mkdir -p build/cdac12
+	bin/gledac build > build/cdac12/build.txt.tmp || { cat build/cdac12/build.txt.tmp; rm -f build/cdac12/build.txt.tmp; exit 1; }
+	@mv build/cdac12/build.txt.tmp build/cdac12/build.txt
+	@cat build/cdac12/build.txt
+
+build/gds/cdac12.gds build/lef/cdac12.lef &: build/cdac12/tile.tcl cells/tile.tcl cells/draw.tcl | kit
+	@mkdir -p build/log
+	rm -f build/gds/cdac12.gds build/lef/cdac12.lef
+	CELL=cdac12 $(MAGIC) cells/draw.tcl > build/log/cdac12.log 2>&1 < /dev/null || { tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp; exit 1; }
+	@test -s build/gds/cdac12.gds.tmp && test -s build/lef/cdac12.lef.tmp || { echo "no GDS or LEF written for cdac12"; tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp; exit 1; }
+	mv build/lef/cdac12.lef.tmp build/lef/cdac12.lef
+	mv build/gds/cdac12.gds.tmp build/gds/cdac12.gds
 
 kit:
 	@test -f $(MAGICRC) || { echo "make: no ihp-sg13g2 kit under PDK_ROOT = $(PDK_ROOT) ($(MAGICRC) is missing); set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
@@ -24,10 +41,10 @@ build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl | kit
 	CELL=$* $(MAGIC) cells/draw.tcl > build/log/$*.log 2>&1 < /dev/null || { cat build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/log/$*.log; exit 1; }
 
-# the project's wide-metal space check on every leaf cell; a rules/
-# folder exists, so the target is phony
-rules: $(GDS)
-	@status=0; for cell in $(CELLS); do echo "$$cell:"; bin/gledac rules build/gds/$$cell.gds || status=1; done; exit $$status
+# the project's wide-metal space check on every leaf cell and on the
+# array; a rules/ folder exists, so the target is phony
+rules: $(GDS) build/gds/cdac12.gds
+	@status=0; for cell in $(CELLS) cdac12; do echo "$$cell:"; bin/gledac rules build/gds/$$cell.gds || status=1; done; exit $$status
 
 test: all rules
 	tclsh tests/all.tcl

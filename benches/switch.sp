@@ -36,12 +36,6 @@ sforce_small bot_small force_small close 0 force
 sforce_large bot_large force_large close 0 force
 .model force sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
-* VCM gate off when both GNT and GPT have passed vdd/2, on when either has
-bvcm_off_small vcm_off_small 0 v=min({vdd}-v(xsmall.gnt), v(xsmall.gpt))
-bvcm_on_small vcm_on_small 0 v=max(v(xsmall.gnt), {vdd}-v(xsmall.gpt))
-bvcm_off_large vcm_off_large 0 v=min({vdd}-v(xlarge.gnt), v(xlarge.gpt))
-bvcm_on_large vcm_on_large 0 v=max(v(xlarge.gnt), {vdd}-v(xlarge.gpt))
-
 .tran 1p 140n 0 10p
 
 * on-resistance, small cell
@@ -86,26 +80,6 @@ bvcm_on_large vcm_on_large 0 v=max(v(xlarge.gnt), {vdd}-v(xlarge.gpt))
 .meas tran large_span_vcm_from_vss trig v(plate_large) val={0.45*vdd} rise=1 td=95n targ v(plate_large) val={0.495*vdd} rise=1 td=95n
 .meas tran large_tau_vcm_from_vss param='large_span_vcm_from_vss/log(10)/1n'
 
-* dead times, small cell
-.meas tran small_gap_rise_d0 trig v(vcm_off_small) val={vdd/2} rise=1 td=5n targ v(xsmall.gpr) val={vdd/2} fall=1 td=5n
-.meas tran small_dead_rise_d0 param='small_gap_rise_d0/1p'
-.meas tran small_gap_fall_d0 trig v(xsmall.gpr) val={vdd/2} rise=1 td=25n targ v(vcm_on_small) val={vdd/2} rise=1 td=25n
-.meas tran small_dead_fall_d0 param='small_gap_fall_d0/1p'
-.meas tran small_gap_rise_d1 trig v(vcm_off_small) val={vdd/2} rise=1 td=75n targ v(xsmall.gnv) val={vdd/2} rise=1 td=75n
-.meas tran small_dead_rise_d1 param='small_gap_rise_d1/1p'
-.meas tran small_gap_fall_d1 trig v(xsmall.gnv) val={vdd/2} fall=1 td=95n targ v(vcm_on_small) val={vdd/2} rise=1 td=95n
-.meas tran small_dead_fall_d1 param='small_gap_fall_d1/1p'
-
-* dead times, large cell
-.meas tran large_gap_rise_d0 trig v(vcm_off_large) val={vdd/2} rise=1 td=5n targ v(xlarge.gpr) val={vdd/2} fall=1 td=5n
-.meas tran large_dead_rise_d0 param='large_gap_rise_d0/1p'
-.meas tran large_gap_fall_d0 trig v(xlarge.gpr) val={vdd/2} rise=1 td=25n targ v(vcm_on_large) val={vdd/2} rise=1 td=25n
-.meas tran large_dead_fall_d0 param='large_gap_fall_d0/1p'
-.meas tran large_gap_rise_d1 trig v(vcm_off_large) val={vdd/2} rise=1 td=75n targ v(xlarge.gnv) val={vdd/2} rise=1 td=75n
-.meas tran large_dead_rise_d1 param='large_gap_rise_d1/1p'
-.meas tran large_gap_fall_d1 trig v(xlarge.gnv) val={vdd/2} fall=1 td=95n targ v(vcm_on_large) val={vdd/2} rise=1 td=95n
-.meas tran large_dead_fall_d1 param='large_gap_fall_d1/1p'
-
 * charge drawn from REF, small cell
 .meas tran small_charge_rise_d0 integ i(vref_small) from=5n to=15n
 .meas tran small_q_ref_rise_d0 param='-small_charge_rise_d0/1f'
@@ -128,11 +102,10 @@ bvcm_on_large vcm_on_large 0 v=max(v(xlarge.gnt), {vdd}-v(xlarge.gpt))
 .meas tran large_q_ref_fall_d1 param='-large_charge_fall_d1/1f'
 .meas tran large_q_ref_unit param='large_q_ref_rise_d0/872'
 
-* summaries over both cells
+* summary over both cells
 * ngspice reads a failed measure as 1 when it is the first argument of
-* min or max, so the sum of all inputs is added at zero weight: a sum
-* with a failed term fails, and so does the summary
-.meas tran dead_min param='min(min(min(small_dead_rise_d0, small_dead_fall_d0), min(small_dead_rise_d1, small_dead_fall_d1)), min(min(large_dead_rise_d0, large_dead_fall_d0), min(large_dead_rise_d1, large_dead_fall_d1))) + 0*(small_dead_rise_d0+small_dead_fall_d0+small_dead_rise_d1+small_dead_fall_d1+large_dead_rise_d0+large_dead_fall_d0+large_dead_rise_d1+large_dead_fall_d1)'
+* max, so the sum of all inputs is added at zero weight: a sum with a
+* failed term fails, and so does the summary
 .meas tran tau_vcm_max param='max(max(small_tau_vcm_from_ref, small_tau_vcm_from_vss), max(large_tau_vcm_from_ref, large_tau_vcm_from_vss)) + 0*(small_tau_vcm_from_ref+small_tau_vcm_from_vss+large_tau_vcm_from_ref+large_tau_vcm_from_vss)'
 
 .end

@@ -101,13 +101,16 @@ proc gledac::cells::mim_box {dx dy} {
                 [expr {$dx + $x0 + $size}] [expr {$dy + $x0 + $size}]]
 }
 
-# Metal5 island and the MIM on it
-proc gledac::cells::island {dx dy} {
+# Metal5 island and, unless bare, the MIM on it
+proc gledac::cells::island {dx dy {bare 0}} {
     variable site
     set inset [dict get $site island]
     set pitch [dict get $site pitch]
     rect m5 [expr {$dx + $inset}] [expr {$dy + $inset}] \
         [expr {$dx + $pitch - $inset}] [expr {$dy + $pitch - $inset}]
+    if {$bare} {
+        return
+    }
     set box [mim_box $dx $dy]
     rect mimcap {*}$box
     rect mimcc {*}$box
@@ -134,15 +137,24 @@ proc gledac::cells::frame {dx dy} {
     rect m4 [expr {$dx + $pitch - $width}] $dy [expr {$dx + $pitch}] [expr {$dy + $pitch}]
 }
 
-# one site: kind unit, bridge or dummy; a dummy's Metal5 goes down to
-# the Metal4 under it, which is VSS
+# One site: kind unit, bridge, dummy, empty or tap. A dummy's Metal5
+# goes down to the Metal4 under it, which is VSS. An empty site has no
+# MIM; a tap has none either and joins its TopMetal1 to its Metal5
+# through TopVia1 above the stack, where the landing of a pulled side
+# still encloses it by TV1.d.
 proc gledac::cells::site {kind dx dy} {
     variable site
-    island $dx $dy
+    island $dx $dy [expr {$kind in {empty tap}}]
     frame $dx $dy
     switch -- $kind {
-        unit - bridge {
+        unit - bridge - empty {
             stack $dx $dy
+        }
+        tap {
+            stack $dx $dy
+            lassign [mim_box $dx $dy] x0 y0 x1 y1
+            set middle [expr {($x0 + $x1) / 2.0}]
+            rect v5 [expr {$middle - 0.31}] [expr {$dy + 1.62}] [expr {$middle + 0.31}] [expr {$dy + 2.24}]
         }
         dummy {
             set pitch [dict get $site pitch]
@@ -217,7 +229,7 @@ proc gledac::cells::grid {rows} {
     for {set r 0} {$r < $height} {incr r} {
         for {set c 0} {$c < $width} {incr c} {
             lassign [lindex $rows $r $c] kind net
-            if {$kind ni {unit bridge dummy}} {
+            if {$kind ni {unit bridge dummy empty tap}} {
                 error "unknown site kind \"$kind\""
             }
             dict set net_at $c,$r $net

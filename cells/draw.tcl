@@ -30,7 +30,12 @@ if {![info exists ::env(CELL)]} {
     puts stderr "draw.tcl: set CELL to the cell to draw"
     exit 1
 }
-if {[catch {draw $::env(CELL)} message]} {
+# the array is drawn by the script that gledac build wrote
+proc tile {} {
+    source build/cdac12/tile.tcl
+}
+
+if {[catch {expr {$::env(CELL) eq "cdac12" ? [tile] : [draw $::env(CELL)]}} message]} {
     puts stderr "draw.tcl: $::env(CELL): $message"
     exit 1
 }

@@ -60,6 +60,11 @@ proc switch_cell {fingers} {
     join $lines \n
 }
 
+# the array's netlist reads the procs above without running this part
+if {[info exists ::switch_netlist_procs]} {
+    return
+}
+
 if {$argc != 2 || ![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 1} {
     puts stderr "usage: tclsh cells/switch_netlist.tcl FINGERS OUTPUT (FINGERS a whole number of at least 1)"
     exit 1

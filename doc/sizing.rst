@@ -82,6 +82,14 @@ prints ``VLSB_WITHIN_LIMITS = yes`` at px = 39, and at a px given by
 ``-cx`` that leaves the limits it prints ``no`` and a note with both
 extremes.
 
+The LSB side is ringed by Cx units, so Cx must also cover the ring's
+sites and the trim range of 30 units. With ``-ring`` and ``-cx auto``,
+px is the larger of the excursion's px and the px of the ring plus 30
+units, raised again until Cs is whole bridge units. ``gledac build``
+reports the ring of the drawn sheet (245 sites for ``cdac12``), and
+``-ring 245`` gives px = 69, Cx = 276 units and Cs = 608 units, the
+sizes of the array (doc/array.rst).
+
 The charge model equals eq. (34) to 7e-16 V where Cx = 0. With Cx it
 differs by up to 0.097 V, because eq. (34) scales the input by rho,
 while in ``cdac12`` Cx samples the input on its top plate like every

@@ -263,8 +263,30 @@ schematic.
      - Metal1
      - the rails along the top and bottom edges
 
-Testbench
----------
+Testbenches
+-----------
+
+Two decks measure the switches. Each prints one summary, which one row
+of signoff/cdac12.toml judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - bench
+     - cells
+     - figures
+     - row
+   * - benches/switch.sp
+     - switch
+     - ``cdac_sw1`` and ``cdac_sw109`` with their loads
+     - on-resistances, time constants, charge drawn from REF
+     - ``switch_tau``
+   * - benches/switch_dead.sp
+     - switch_dead
+     - ``cdac_sw1`` and ``cdac_sw109`` without their loads
+     - dead times
+     - ``switch_dead_time``
 
 ``benches/switch.sp`` measures the two cells that carry the full load
 of 8 units per finger. ``xsmall`` (``cdac_sw1``) drives 8 units through
@@ -274,26 +296,39 @@ vdd/2 and 1.23 fF per unit from the bottom plates to VSS. REF is vdd and
 VCM is vdd/2. S switches BOT from VCM to REF and back with D low, then
 to VSS and back with D high, with edges of 50 ps. Between the edges an
 ideal switch holds BOT 15 mV off the level of the path, and the current
-of the holding source gives the on-resistance of the switch.
+of the holding source gives the on-resistance of the switch. The deck
+prints every figure for both cells (prefix ``small_`` or ``large_``) and
+the summary ``tau_vcm_max`` over both cells.
 
-The deck prints every figure for both cells (prefix ``small_`` or
-``large_``) and two summaries over both cells, which the rows
-``switch_dead_time`` and ``switch_tau`` of signoff/cdac12.toml judge.
+``benches/switch_dead.sp`` measures the dead times of ``cdac_sw1`` and
+``cdac_sw109``. The small cell, whose gate nets are lightly loaded, has
+the least dead time, and the large one the most load on its gate nets.
+BOT is left without a load, because the dead times are set by the
+decoder and by the gate load of the fingers, which lies inside the
+cell. The capacitor would lengthen them by a few ps only, so the deck
+errs on the safe side. S takes the same four edges as in benches/switch.sp, 2 ns
+apart, and the transient runs for 8.5 ns with a time step of at most
+20 ps. The planted fault below is judged by the row
+``switch_dead_time``, so the faults check simulates this deck alone.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - deck
      - unit
      - meaning
    * - dead_min
+     - benches/switch_dead.sp
      - ps
-     - the least of the eight dead times. A dead time runs from the
+     - the least of the eight dead times, four edges of each cell. A
+       dead time runs from the
        off-going gate net crossing vdd/2 to the on-coming one crossing
        vdd/2, the VCM gate counting as off when both GNT and GPT have
        crossed and as on when the first of them has. A positive figure
        means that the paths broke before they made
    * - tau_vcm_max
+     - benches/switch.sp
      - ns
      - the greatest time constant of BOT returning to VCM from REF or
        from VSS. A time constant is the time from an error of 10 percent

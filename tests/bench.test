@@ -4,10 +4,14 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# the summary measures of the switch testbench, taken from the deck itself
-set channel [open [file join $root benches switch.sp]]
-set summaries [lsearch -all -inline -regexp [split [read $channel] \n] {^\.meas tran (dead_min|tau_vcm_max) }]
-close $channel
+# the summary measures of the switch testbenches, taken from the decks
+set decks [dict create]
+foreach {deck name} {switch_dead.sp dead_min switch.sp tau_vcm_max} {
+    set channel [open [file join $root benches $deck]]
+    dict set decks $name [lsearch -all -inline -regexp [split [read $channel] \n] "^\\.meas tran $name "]
+    close $channel
+}
+set summaries [concat {*}[dict values $decks]]
 
 set dead_inputs {}
 set tau_inputs {}
@@ -57,9 +61,9 @@ proc values {names low high position} {
     return $values
 }
 
-test bench-1.1 {the summaries are in the deck} -body {
-    llength $summaries
-} -result 2
+test bench-1.1 {each summary is in its own deck, once} -body {
+    list [llength [dict get $decks dead_min]] [llength [dict get $decks tau_vcm_max]]
+} -result {1 1}
 
 test bench-1.2 {dead_min is the least of the eight dead times, wherever it stands} -body {
     set found {}

@@ -64,6 +64,29 @@ test build-1.3 {a drawing that fails after writing its GDS leaves no GDS behind}
     removeDirectory broken
 } -result {2 0 2}
 
+test build-1.4 {the array: a drawing that fails after writing its GDS leaves neither GDS nor LEF, and the netlist is whole} -setup {
+    set directory [workspace array]
+    file copy [file join $root bin] [file join $root lib] $directory
+    set path [file join $directory cells tile.tcl]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"    lef write build/lef/$name.lef.tmp -hide" "    error \"lef refused\""} $text]
+    close $channel
+} -body {
+    lassign [make_in $directory $env(PDK_ROOT) build/gds/cdac12.gds] status output errors
+    set netlist [file join $directory build spice cdac12.spice]
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    list $status [glob -nocomplain -directory $directory/build/gds cdac12*] \
+        [glob -nocomplain -directory $directory/build/lef *] \
+        [string match "*lef refused*" $output] [string match "*\n.ends cdac_swfinger*" $text]
+} -cleanup {
+    removeDirectory array
+} -result {2 {} {} 1 1}
+
 # the examples of the README, run as typed in a shell, each followed by
 # lines that it must print
 proc examples {} {
@@ -93,7 +116,7 @@ proc examples {} {
 
 test build-2.1 {the README holds the three examples of the commands} -body {
     lmap example [examples] {lindex [lindex $example 0] 1}
-} -result {weights split noise}
+} -result {weights split noise build}
 
 test build-2.2 {every README example runs in a shell as typed and prints the lines shown} -body {
     global root
@@ -110,7 +133,7 @@ test build-2.2 {every README example runs in a shell as typed and prints the lin
         lappend result [list $status $errors $missing]
     }
     set result
-} -result {{0 {} {}} {0 {} {}} {0 {} {}}}
+} -result {{0 {} {}} {0 {} {}} {0 {} {}} {0 {} {}}}
 
 # CI
 test build-3.1 {.ci/run installs every Debian package that the build, the tests and signoff's faults check use} -body {

@@ -16,7 +16,7 @@ namespace eval ::gledac {
 Prints N, M, p, W, z0, OR, OR_EQ16 and q of the unified description in
 the thesis on SAR ADCs with digital redundancy, section 3.1. Where OR or
 a q_i is negative, a note names the missing codes or the cycles.}
-    dict set usage split {usage: gledac split -p {p_1 ... p_M} -msb m-1 -k k -cx px|auto ?-cp units? ?-r R? ?-points count?
+    dict set usage split {usage: gledac split -p {p_1 ... p_M} -msb m-1 -k k -cx px|auto ?-ring sites? ?-cp units? ?-r R? ?-points count?
 
   -p       capacitor scale factors in unit capacitors, p_1 = 2^(N-1),
            falling from p_1 to p_(M-1), with no negative q_i or OR
@@ -26,6 +26,9 @@ a q_i is negative, a note names the missing codes or the cycles.}
            2^(N-1), or auto
   -cp      extracted capacitance of LTOP to ground in units, for the
            trim, from 0 to 30
+  -ring    Cx sites that ring the LTOP sheet and its bridge block, as
+           gledac build reports them; with -cx auto, Cx is then at
+           least the ring plus the trim range of 30 units
   -r       reference R of the excursion study in volts, above 0 and at
            most 3.6 (default 1.32)
   -points  inputs of the energy sweep and of the comparison with
@@ -42,6 +45,22 @@ highest and the lowest node over every input of the full scale, found
 on intervals of the input rather than on a sweep. With -cx auto, px is
 the smallest that keeps both LSB nodes within the limits, raised until
 Cs is a whole number of bridge units.}
+    dict set usage build {usage: gledac build ?-p {p_1 ... p_M} -msb m-1 -k 4? ?-r R? ?-out DIR?
+
+  -p -msb -k  the split array as for gledac split; -msb and -k must be
+            given with -p (default cdac12, -msb 3 -k 4); the bridge
+            units are 2 by 2 MIMs, so -k must be 4
+  -r        reference R of the excursion study in volts (default 1.32)
+  -out      folder of the outputs (default build)
+
+Plans the differential array: the LTOP sheet of each side with its
+bridge block and Cx ring, Cx from the larger of the excursion bound
+and the ring plus the trim range (as split -cx auto -ring), the MSB
+block in common centroid inside its dummy ring, and the switches in
+rows. Prints the sizes, the ring count, the centroid error of each
+capacitor, the floorplan and its area, and refuses a floorplan past
+100,000 um2. Writes the netlist to DIR/spice/cdac12.spice and the
+Magic script that draws the array to DIR/cdac12/tile.tcl; make runs it.}
     dict set usage noise {usage: gledac noise -vref R -ktc Xlsb ?-temp C? ?-yield Y? ?-rate E? ?-cycle T? ?-channel W? ?-p {...} -msb m-1 -k k? ?-cx px|auto? ?-r R?
 
   -vref     reference in volts, above 0 and at most 3.6; one LSB is
@@ -263,6 +282,20 @@ proc ::gledac::command::weights {arguments} {
     }
 }
 
+# the scale factors of cdac12, section 3.2.1
+set ::gledac::cdac12 {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1}
+
+# -p of another vector has no default split
+proc ::gledac::split_given {given} {
+    if {"-p" in $given} {
+        foreach name {-msb -k} {
+            if {$name ni $given} {
+                fail "option -p needs -msb and -k as well, because the split of another vector has no default"
+            }
+        }
+    }
+}
+
 # The split array of -p -msb -k -cx, with -cx auto chosen at -r.
 # Returns the sizes and the least px that fits, empty for a given px.
 proc ::gledac::split_of {values} {
@@ -273,7 +306,14 @@ proc ::gledac::split_of {values} {
     set cx [dict get $values -cx]
     if {$cx eq "auto"} {
         lassign [::gledac::split::choose $p $msb $k $R] px least
+        if {[dict exists $values -ring]} {
+            set ring [::gledac::integer -ring [dict get $values -ring] 0 100000]
+            set px [::gledac::split::auto_px $p $msb $k $px $ring]
+        }
     } else {
+        if {[dict exists $values -ring]} {
+            ::gledac::fail "option -ring needs -cx auto, because a given px is not changed"
+        }
         set px $cx
         set least {}
     }
@@ -281,7 +321,7 @@ proc ::gledac::split_of {values} {
 }
 
 proc ::gledac::command::split {arguments} {
-    lassign [::gledac::options $arguments {-p -msb -k -cx} {-r 1.32 -points 4001} {-cp}] values
+    lassign [::gledac::options $arguments {-p -msb -k -cx} {-r 1.32 -points 4001} {-cp -ring}] values
     set points [::gledac::integer -points [dict get $values -points] 101 100001]
     lassign [::gledac::split_of $values] sizes least R
     dict with sizes {}
@@ -347,18 +387,57 @@ proc ::gledac::command::split {arguments} {
     }
 }
 
-proc ::gledac::command::noise {arguments} {
-    set cdac12 {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1}
-    lassign [::gledac::options $arguments {-vref -ktc} [list \
-        -temp 125 -yield 0.9 -rate 1e-6 -cycle 50e-9 -channel 5 \
-        -p $cdac12 -msb 3 -k 4 -cx auto -r 1.32]] values given
-    if {"-p" in $given} {
-        foreach name {-msb -k} {
-            if {$name ni $given} {
-                ::gledac::fail "option -p needs -msb and -k as well, because the split of another vector has no default"
+proc ::gledac::command::build {arguments} {
+    variable ::gledac::cdac12
+    lassign [::gledac::options $arguments {} [list -p $cdac12 -msb 3 -k 4 -r 1.32 -out build]] values given
+    ::gledac::split_given $given
+    set R [::gledac::real -r [dict get $values -r] "a reference in volts" {> 0} {<= 3.6}]
+    set out [dict get $values -out]
+    set plan [::gledac::build::plan [dict get $values -p] [dict get $values -msb] [dict get $values -k] $R]
+    set layout [::gledac::floorplan::layout $plan]
+    set command [concat gledac build $arguments]
+
+    dict with plan {}
+    ::gledac::print C "{[dict get $sizes C]}"
+    ::gledac::print C0 [dict get $sizes C0]
+    ::gledac::print PX_EXCURSION $px_excursion
+    ::gledac::print RING_SITES $ring
+    ::gledac::print px [dict get $sizes px]
+    ::gledac::print Cx [dict get $sizes Cx]
+    ::gledac::print Cs [format %.2f [dict get $sizes Cs]]
+    ::gledac::print BRIDGE_UNITS $slots
+    ::gledac::print SHEET_SITES "{$sheet_width $sheet_height}"
+    ::gledac::print BRIDGE_BLOCK "{$across $up}"
+    ::gledac::print CX_TRIM_SITES [dict get $sheet cx_free]
+    ::gledac::print EMPTY_SITES [dict get $sheet empty]
+    ::gledac::print MSB_SITES "{[dict get $msb width] [dict get $msb height]}"
+    # centroid errors in sites, from the centre of the MSB block and of
+    # the LTOP sheet
+    set sheet_block [dict create width $sheet_width height $sheet_height sites [dict get $sheet sites]]
+    foreach block [list $msb $sheet_block] {
+        dict for {name centroid} [::gledac::build::centroids $block] {
+            lassign $centroid units dx dy
+            if {[string match C* $name] || $name eq "spare"} {
+                ::gledac::print CENTROID_$name [format "{%.4f %.4f}" $dx $dy]
             }
         }
     }
+    ::gledac::print FINGERS "{$fingers}"
+    ::gledac::print SWITCH_ROWS "{[dict get $layout rows]}"
+    ::gledac::print WIDTH_UM [format %.2f [dict get $layout width]]
+    ::gledac::print HEIGHT_UM [format %.2f [dict get $layout height]]
+    ::gledac::print AREA_UM2 [format %.0f [dict get $layout area]]
+
+    ::gledac::build::write [file join $out spice cdac12.spice] [::gledac::build::netlist $plan $command]
+    ::gledac::build::write [file join $out cdac12 tile.tcl] [::gledac::build::script $plan $layout $command]
+}
+
+proc ::gledac::command::noise {arguments} {
+    variable ::gledac::cdac12
+    lassign [::gledac::options $arguments {-vref -ktc} [list \
+        -temp 125 -yield 0.9 -rate 1e-6 -cycle 50e-9 -channel 5 \
+        -p $cdac12 -msb 3 -k 4 -cx auto -r 1.32]] values given
+    ::gledac::split_given $given
     set vref [::gledac::real -vref [dict get $values -vref] "a reference in volts" {> 0} {<= 3.6}]
     set text [dict get $values -ktc]
     set ktc_words "a fraction of an LSB above 0 and at most 1 followed by lsb (0.3lsb)"

@@ -423,3 +423,12 @@ proc ::gledac::split::whole_bridge {p msb k px} {
     }
     return $px
 }
+
+# px of -cx auto: the larger of the excursion's px and the px that
+# gives the Cx ring of ring sites plus the trim range, raised until Cs
+# is a whole number of bridge units
+proc ::gledac::split::auto_px {p msb k px_excursion ring} {
+    variable trim_range
+    set px [expr {max($px_excursion, ($ring + $trim_range + $k - 1) / $k)}]
+    whole_bridge $p $msb $k $px
+}

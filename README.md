@@ -2,19 +2,20 @@
 
 gledac sizes redundant split-capacitor DACs for SAR converters on IHP SG13G2 and draws the array in Magic. It evaluates the unified description of redundant SAR conversion in the thesis on SAR ADCs with digital redundancy (sections 3 and 5) and is run from tclsh. The first design is `cdac12`, a 12-bit, 15-cycle differential array with merged-capacitor switching, built from 1.2 V sg13_lv devices and unit `cap_cmim` capacitors.
 
-The array is not tiled yet. The capacitor leaf cells (doc/cells.rst) and the bottom-plate switch at its smallest and largest finger count (doc/switch.rst) are drawn and pass DRC, LVS and extraction, and the switch is characterised at three corners. Every item that is still open is listed in signoff/pending.
+The whole differential array (doc/array.rst) is planned by `gledac build` and drawn from the capacitor leaf cells (doc/cells.rst) and the bottom-plate switch (doc/switch.rst). It passes DRC, LVS and extraction, and the switch is characterised at three corners. The LTOP trim, the behavioural SAR loop and the benches of the array are not written yet. Every item that is still open is listed in signoff/pending.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds, and writes the switch schematics to build/spice |
+| `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds, writes the switch schematics to build/spice, and builds the array: `gledac build`, then the Magic script that it writes, into build/gds/cdac12.gds and build/lef/cdac12.lef |
 | `make test` | builds, runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/cdac12.toml` |
 | `bin/gledac weights -n N -m M -p "p_1 ... p_M"` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
 | `bin/gledac split -p "p_1 ... p_M" -msb 3 -k 4 -cx auto` | sizes the split array, its LSB excursion, Cx, the switching energy and the LTOP trim (sections 5.1 to 5.3, doc/sizing.rst) |
 | `bin/gledac noise -vref 1.2 -ktc 0.3lsb` | sizes the unit capacitor, estimates the area of the array and sizes the comparator noise of the benches (doc/sizing.rst) |
+| `bin/gledac build` | plans the differential array (doc/array.rst), prints its sizes, the Cx ring, the centroid error of each capacitor and the area, refuses a floorplan past 100,000 um2, and writes build/spice/cdac12.spice and build/cdac12/tile.tcl |
 | `bin/gledac rules FILE.gds ?-top CELL?` | measures the wide-metal space rules of the specification on a layout with KLayout (rules/metal_space.py), prints each violation with its layer and place, and exits 1 on any |
-| `make rules` | runs `gledac rules` on every leaf cell; `make test` runs it before the tcltest suite |
+| `make rules` | runs `gledac rules` on every leaf cell and on the array; `make test` runs it before the tcltest suite |
 
 `bin/gledac COMMAND -help` lists the options of a command and their ranges. A list such as `-p` is one argument, so it is quoted in a shell. Each command prints `NAME = VALUE` lines. Bad input is refused with a one-line message on stderr and exit code 1, before any figure is printed.
 
@@ -38,6 +39,12 @@ $ bin/gledac noise -vref 1.2 -ktc 0.3lsb
 UNIT_SIDE = 1.15
 KTC_LSB = 0.0887
 AREA = 80747
+
+$ bin/gledac build
+RING_SITES = 245
+Cx = 276
+Cs = 608.00
+AREA_UM2 = 96597
 ```
 
 ## Tools
@@ -57,5 +64,5 @@ Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means t
 | rules/ | the project's own layout rule checks, KLayout Python run by `gledac rules` |
 | signoff/ | cdac12.toml, the locked limits and the pending list |
 | tests/ | tcltest files, run by tests/all.tcl; tests/misses lists the known failing cases, which are printed and do not fail the run |
-| doc/ | cell descriptions and the design review |
+| doc/ | the array, cell and switch descriptions, the sizing, per-corner results and the design review |
 | .ci/run | installs what is missing and runs `make test` |
