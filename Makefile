@@ -8,23 +8,24 @@ NETLISTS := $(SWITCHES:%=build/spice/%.spice)
 
 # a failed recipe leaves no target that looks whole
 .DELETE_ON_ERROR:
-.PHONY: all test clean kit results rules
+.PHONY: all test clean kit results rules trim measure
 all: $(GDS) $(NETLISTS) build/gds/cdac12.gds
 
 # the array: gledac build plans it and writes its netlist and the Magic
 # script that draws it
 ARRAY_SOURCES := bin/gledac $(wildcard lib/gledac/*.tcl) cells/capcells.tcl cells/switch.tcl
-build/cdac12/tile.tcl build/spice/cdac12.spice &: $(ARRAY_SOURCES)
+build/cdac12/tile.tcl build/spice/cdac12.spice &: $(ARRAY_SOURCES) cells/cdac12.trim
 	@mkdir -p build/cdac12
-	bin/gledac build > build/cdac12/build.txt.tmp || { cat build/cdac12/build.txt.tmp; rm -f build/cdac12/build.txt.tmp; exit 1; }
+	bin/gledac build -trim cells/cdac12.trim > build/cdac12/build.txt.tmp || { cat build/cdac12/build.txt.tmp; rm -f build/cdac12/build.txt.tmp; exit 1; }
 	@mv build/cdac12/build.txt.tmp build/cdac12/build.txt
 	@cat build/cdac12/build.txt
 
 build/gds/cdac12.gds build/lef/cdac12.lef &: build/cdac12/tile.tcl cells/tile.tcl cells/draw.tcl | kit
 	@mkdir -p build/log
-	rm -f build/gds/cdac12.gds build/lef/cdac12.lef
-	CELL=cdac12 $(MAGIC) cells/draw.tcl > build/log/cdac12.log 2>&1 < /dev/null || { tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp; exit 1; }
-	@test -s build/gds/cdac12.gds.tmp && test -s build/lef/cdac12.lef.tmp || { echo "no GDS or LEF written for cdac12"; tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp; exit 1; }
+	rm -f build/gds/cdac12.gds build/lef/cdac12.lef build/trim/cdac12.gds
+	CELL=cdac12 $(MAGIC) cells/draw.tcl > build/log/cdac12.log 2>&1 < /dev/null || { tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp build/trim/cdac12.gds.tmp; exit 1; }
+	@test -s build/gds/cdac12.gds.tmp && test -s build/lef/cdac12.lef.tmp && test -s build/trim/cdac12.gds.tmp || { echo "no GDS or LEF written for cdac12"; tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp build/trim/cdac12.gds.tmp; exit 1; }
+	mv build/trim/cdac12.gds.tmp build/trim/cdac12.gds
 	mv build/lef/cdac12.lef.tmp build/lef/cdac12.lef
 	mv build/gds/cdac12.gds.tmp build/gds/cdac12.gds
 
@@ -41,12 +42,29 @@ build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl | kit
 	CELL=$* $(MAGIC) cells/draw.tcl > build/log/$*.log 2>&1 < /dev/null || { cat build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/log/$*.log; exit 1; }
 
+# The extraction of the array drawn with the committed trim, without
+# its nofill layers (see cells/tile.tcl): the capacitance per MIM, the
+# couplings to TOP and Cp of LTOP, and the trim that follows, in
+# build/cdac12.trim when Cp is within the trim range. make trim fails
+# where it is not.
+measure: build/cdac12/trim.txt
+
+trim: build/cdac12/trim.txt
+	@test -s build/cdac12.trim || { echo "make: no trim in build/cdac12.trim, see build/cdac12/trim.txt"; exit 1; }
+
+build/cdac12/trim.txt: build/gds/cdac12.gds build/spice/cdac12.spice
+	rm -f build/extracted/cdac12.spice build/cdac12.trim
+	signoff extract -D array=trim signoff/cdac12.toml cdac12
+	bin/gledac build -trim cells/cdac12.trim -extracted build/extracted/cdac12.spice > build/cdac12/trim.txt.tmp || { cat build/cdac12/trim.txt.tmp; rm -f build/cdac12/trim.txt.tmp; exit 1; }
+	@mv build/cdac12/trim.txt.tmp build/cdac12/trim.txt
+	@sed -n '/^UNIT_MSB_FF_P/,$$p' build/cdac12/trim.txt
+
 # the project's wide-metal space check on every leaf cell and on the
 # array; a rules/ folder exists, so the target is phony
 rules: $(GDS) build/gds/cdac12.gds
 	@status=0; for cell in $(CELLS) cdac12; do echo "$$cell:"; bin/gledac rules build/gds/$$cell.gds || status=1; done; exit $$status
 
-test: all rules
+test: all rules measure
 	tclsh tests/all.tcl
 	signoff run signoff/cdac12.toml
 

@@ -73,11 +73,15 @@ proc gledac::tile::keepout {name boxes} {
         box values ${x0}um ${y0}um ${x1}um ${y1}um
         paint obsm7
     }
-    box values 0 0 0 0
-    getcell $name
+    getcell $name child 0 0 parent 0 0
+    identify keepout
     select clear
 }
 
+# The array is also written without its nofill layers for the
+# extraction of the trim: Magic reads them back as obstructions on the
+# metal planes and then drops the fringe and sidewall capacitance under
+# them, while on the wafer they draw nothing.
 proc gledac::tile::finish {name} {
     select top cell
     expand
@@ -86,4 +90,11 @@ proc gledac::tile::finish {name} {
     save $name
     cd ../..
     lef write build/lef/$name.lef.tmp -hide
+    select cell keepout
+    delete
+    select top cell
+    erase obsm7
+    select clear
+    file mkdir build/trim
+    gds write build/trim/$name.gds.tmp
 }

@@ -151,6 +151,85 @@ below its row. S and the REF and VCM tracks cross the whole array, so
 one track joins both sides. The supply rails of a row join across the
 centre and reach the VDD and VSS straps at both edges.
 
+Extraction and trim
+-------------------
+
+``make measure`` extracts the array drawn with the committed trim
+(cells/cdac12.trim) with ``signoff extract`` and runs ``gledac build
+-extracted``, which prints the figures below for each side and writes
+the trim that follows to build/cdac12.trim when Cp lies within the trim
+range of 30 units. ``make trim`` fails where it does not. The
+extraction reads build/trim/cdac12.gds, which ``make`` writes beside
+the array without its nofill layers. Magic reads the nofill layers back
+as obstructions on the metal planes and then drops the fringe and
+sidewall capacitance under them: the top-to-bottom parasitic of a unit
+is 0.179 fF with them and 0.223 fF without them in a flat extraction
+of a test sheet of 14 by 14 sites, while on the wafer these layers draw
+nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - limit
+   * - UNIT_MSB_FF, UNIT_LSB_FF
+     - capacitance per MIM of the MSB and of the LSB array: the
+       cap_cmim by the kit's area and edge terms plus the extracted
+       coupling of the top plate to the array's bottom plates, over the
+       count of MIMs
+     - the two agree within 0.1 percent
+   * - PER_MIM_FF_C2 .. C15
+     - the same for each capacitor
+     -
+   * - TOP_COUPLING_WORST
+     - the LSB capacitor with the largest direct coupling of its bottom
+       plate to TOP, in MSB units
+     - below 0.05 unit
+   * - CP and its parts
+     - the capacitance of LTOP that the trim must compensate, in LSB
+       units: the external load, LTOP to static nets other than VCM,
+       LTOP to VCM beyond the Cx MIMs, the bridge beyond its MIMs, and
+       the ratio of the LSB to the MSB unit
+     - 20 units with the load; 30 units of trim range
+
+The trim moves C0 + Cx so that Cs = (C_LSB + Cp) / (k - 1) holds for
+the extracted capacitances, as ``gledac split -cp`` computes it. It
+removes the MIMs of designated Cx sites (the Cx sites above the LSB
+capacitors, then those in the bridge block) or restores MIMs on the
+empty sites, so every site of the ring and its Metal5 stay. A trim past
+30 units either way is refused. The trim has converged when the
+extraction of the trimmed array gives the same trim.
+
+The extraction of the revision that holds this document (``make
+measure`` with ``trim 0``, signoff 1.6c, 2026-12-25) gives the same
+figures on both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - capacitance per MIM, MSB and LSB
+     - 2.3897 fF and 2.3919 fF, +0.090 percent
+   * - hand value
+     - 2.404 fF: 2.168 fF of the MIM and 0.236 fF of top-to-bottom
+       wiring of a unit inside a sheet (doc/cells.rst)
+   * - largest direct coupling to TOP
+     - C6, 0.0011 unit
+   * - LTOP to VSS
+     - 75.3 fF, 31.47 units
+   * - Cp
+     - 35.67 units: load 4.18, VSS 31.47, VCM 1.64, bridge 0.56,
+       unit ratio -2.18
+
+Cp lies past the trim range, so no trim is drawn yet. Most of LTOP to
+VSS is the coupling of the TopMetal1 sheet through the 0.24 um gaps
+between Metal5 islands to the Metal4 shield beneath them, about 4.4 aF
+per um of gap and 55 fF on the 12,400 um of gaps of a sheet; the outer
+edge of the sheet adds about 20 fF. The shield under every gap is part
+of the design, so this coupling stays while it does.
+
 Switches
 --------
 

@@ -45,13 +45,17 @@ highest and the lowest node over every input of the full scale, found
 on intervals of the input rather than on a sweep. With -cx auto, px is
 the smallest that keeps both LSB nodes within the limits, raised until
 Cs is a whole number of bridge units.}
-    dict set usage build {usage: gledac build ?-p {p_1 ... p_M} -msb m-1 -k 4? ?-r R? ?-out DIR?
+    dict set usage build {usage: gledac build ?-p {p_1 ... p_M} -msb m-1 -k 4? ?-r R? ?-out DIR? ?-trim FILE? ?-extracted FILE?
 
   -p -msb -k  the split array as for gledac split; -msb and -k must be
             given with -p (default cdac12, -msb 3 -k 4); the bridge
             units are 2 by 2 MIMs, so -k must be 4
   -r        reference R of the excursion study in volts (default 1.32)
   -out      folder of the outputs (default build)
+  -trim     trim view to draw with (cells/cdac12.trim): the units of
+            C0 + Cx removed or restored on the designated Cx sites
+  -extracted  flat netlist extracted from the array drawn with -trim;
+            build then measures it and writes DIR/cdac12.trim
 
 Plans the differential array: the LTOP sheet of each side with its
 bridge block and Cx ring, Cx from the larger of the excursion bound
@@ -60,7 +64,12 @@ block in common centroid inside its dummy ring, and the switches in
 rows. Prints the sizes, the ring count, the centroid error of each
 capacitor, the floorplan and its area, and refuses a floorplan past
 100,000 um2. Writes the netlist to DIR/spice/cdac12.spice and the
-Magic script that draws the array to DIR/cdac12/tile.tcl; make runs it.}
+Magic script that draws the array to DIR/cdac12/tile.tcl; make runs it.
+With -extracted it prints the capacitance per MIM of the MSB and the
+LSB array of each side (to agree within 0.1 percent), the direct
+coupling of each LSB capacitor to TOP (below 0.05 unit), and Cp of
+LTOP with the external load of 10 fF, and writes the trim for that Cp
+as split -cp computes it.}
     dict set usage noise {usage: gledac noise -vref R -ktc Xlsb ?-temp C? ?-yield Y? ?-rate E? ?-cycle T? ?-channel W? ?-p {...} -msb m-1 -k k? ?-cx px|auto? ?-r R?
 
   -vref     reference in volts, above 0 and at most 3.6; one LSB is
@@ -389,11 +398,20 @@ proc ::gledac::command::split {arguments} {
 
 proc ::gledac::command::build {arguments} {
     variable ::gledac::cdac12
-    lassign [::gledac::options $arguments {} [list -p $cdac12 -msb 3 -k 4 -r 1.32 -out build]] values given
+    lassign [::gledac::options $arguments {} [list -p $cdac12 -msb 3 -k 4 -r 1.32 -out build] {-trim -extracted}] values given
     ::gledac::split_given $given
     set R [::gledac::real -r [dict get $values -r] "a reference in volts" {> 0} {<= 3.6}]
     set out [dict get $values -out]
-    set plan [::gledac::build::plan [dict get $values -p] [dict get $values -msb] [dict get $values -k] $R]
+    set trim 0
+    if {[dict exists $values -trim]} {
+        set trim [::gledac::build::read_trim [dict get $values -trim]]
+    } elseif {[dict exists $values -extracted]} {
+        ::gledac::fail "option -extracted needs -trim, the trim view that the extracted array was built with"
+    }
+    if {[dict exists $values -extracted]} {
+        set data [::gledac::extraction::read [dict get $values -extracted]]
+    }
+    set plan [::gledac::build::plan [dict get $values -p] [dict get $values -msb] [dict get $values -k] $R $trim]
     set layout [::gledac::floorplan::layout $plan]
     set command [concat gledac build $arguments]
 
@@ -408,8 +426,11 @@ proc ::gledac::command::build {arguments} {
     ::gledac::print BRIDGE_UNITS $slots
     ::gledac::print SHEET_SITES "{$sheet_width $sheet_height}"
     ::gledac::print BRIDGE_BLOCK "{$across $up}"
-    ::gledac::print CX_TRIM_SITES [dict get $sheet cx_free]
-    ::gledac::print EMPTY_SITES [dict get $sheet empty]
+    lassign [::gledac::build::trim_sites $sheet] removable restorable
+    ::gledac::print TRIM_APPLIED $trim
+    ::gledac::print C0_CX_SITES [expr {[dict get $sizes C0] + [dict get $sizes Cx] + $trim}]
+    ::gledac::print CX_TRIM_SITES [llength $removable]
+    ::gledac::print EMPTY_SITES [llength $restorable]
     ::gledac::print MSB_SITES "{[dict get $msb width] [dict get $msb height]}"
     # centroid errors in sites, from the centre of the MSB block and of
     # the LTOP sheet
@@ -430,6 +451,9 @@ proc ::gledac::command::build {arguments} {
 
     ::gledac::build::write [file join $out spice cdac12.spice] [::gledac::build::netlist $plan $command]
     ::gledac::build::write [file join $out cdac12 tile.tcl] [::gledac::build::script $plan $layout $command]
+    if {[dict exists $values -extracted]} {
+        ::gledac::build::report_extraction $data $plan $trim $out
+    }
 }
 
 proc ::gledac::command::noise {arguments} {

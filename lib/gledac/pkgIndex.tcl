@@ -6,4 +6,5 @@ package ifneeded gledac 0.1 [list apply {{dir} {
     source [file join $dir rules.tcl]
     source [file join $dir build.tcl]
     source [file join $dir floorplan.tcl]
+    source [file join $dir extraction.tcl]
 }} $dir]

@@ -6,8 +6,11 @@ namespace eval ::gledac::split {
     variable high_limit 1.4
     # share of each redundancy interval taken up by comparator errors
     variable error_share 0.65
-    # largest change of C0 + Cx that the LTOP trim may make, in units
+    # largest change of C0 + Cx that the LTOP trim may make, and the Cp
+    # of LTOP that the layout must keep to, with the external load, in
+    # units
     variable trim_range 30
+    variable cp_budget 20
 }
 
 # Capacitors of the split array in units, eq. (29) and (31), and the

@@ -1,0 +1,209 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set auto_path [linsert $auto_path 0 [file join $root lib]]
+package require gledac
+
+source [file join $root tests helpers.tcl]
+
+# A small split array for the measurements: C2 in the MSB array, C3
+# and C4 in the LSB array, k = 4. Each MIM of 1.15 um by 1.15 um
+# carries 2.16775 fF by the kit's area and edge terms.
+set sizes [dict create M 4 m 2 k 4]
+set mim 2.16775
+
+# A netlist of side P: two MIMs of C2 on TOPP, one of C3 and one of C4
+# on LTOPP, four bridge MIMs and two on VCM; parasitics in fF
+proc netlist {parasitics} {
+    set lines {"* made by tests/extraction.test" ".subckt cdac12 TOPP LTOPP VSS"}
+    foreach {name top bottom} {1 TOPP BP2 2 TOPP BP2 3 LTOPP BP3 4 LTOPP BP4 5 LTOPP TOPP 6 LTOPP TOPP 7 LTOPP TOPP 8 LTOPP TOPP 9 LTOPP VCM 10 LTOPP VCM} {
+        lappend lines "X$name ${top}__a$name ${bottom}__b$name cap_cmim l=1.15u w=1.15u"
+    }
+    set n 0
+    dict for {pair value} $parasitics {
+        lassign $pair a b
+        lappend lines "Cw[incr n] ${a}__p$n ${b} ${value}f"
+    }
+    lappend lines "R1 LTOPP__a3 LTOPP__a4 0.5" ".ends"
+    join $lines \n
+}
+
+proc measure_text {text} {
+    global sizes
+    set path [makeFile $text extracted.spice]
+    try {
+        ::gledac::extraction::measure [::gledac::extraction::read $path] P $sizes 0
+    } finally {
+        removeFile extracted.spice
+    }
+}
+
+proc read_text {text} {
+    set path [makeFile $text extracted.spice]
+    try {
+        ::gledac::extraction::read $path
+    } finally {
+        removeFile extracted.spice
+    }
+}
+
+# parasitics that give the MSB and the LSB unit the same capacitance
+set even {{TOPP BP2} 0.4 {LTOPP BP3} 0.2 {LTOPP BP4} 0.2}
+
+# reading
+test extraction-1.1 {a missing extracted netlist is an error, never a Cp of zero} -body {
+    ::gledac::extraction::read [file join [temporaryDirectory] none.spice]
+} -returnCodes error -match glob -result {no extracted netlist at */none.spice}
+
+test extraction-1.2 {a capacitor without a readable value is an error with its line} -body {
+    read_text [string map {"0.2f" "0.2ff x"} [netlist $even]]
+} -returnCodes error -match glob -result {*extracted.spice:14: a capacitor needs two nodes and a value, got "Cw2 LTOPP__p2 BP3 0.2ff x"}
+
+test extraction-1.3 {a garbled value is an error} -body {
+    read_text [string map {"0.2f" "two"} [netlist $even]]
+} -returnCodes error -match glob -result {*extracted.spice:14: a capacitor needs two nodes and a value, got "Cw2 LTOPP__p2 BP3 two"}
+
+test extraction-1.4 {a cap_cmim without w is an error} -body {
+    read_text [string map {"X3 LTOPP__a3 BP3__b3 cap_cmim l=1.15u w=1.15u" "X3 LTOPP__a3 BP3__b3 cap_cmim l=1.15u"} [netlist $even]]
+} -returnCodes error -match glob -result {*extracted.spice:5: a cap_cmim needs its two plates, w and l, got "X3 LTOPP__a3 BP3__b3 cap_cmim l=1.15u"}
+
+test extraction-1.5 {a continued line and an unknown line are errors} -body {
+    set result {}
+    foreach extra {"+ 1.0f" "V1 a b 1"} {
+        catch {read_text [string map [list ".ends" "$extra\n.ends"] [netlist $even]]} message
+        lappend result [regsub {^.*extracted.spice:} $message {}]
+    }
+    set result
+} -result {{17: continued lines are not read} {17: cannot read "V1 a b 1"}}
+
+test extraction-1.6 {a file with no subcircuit is an error} -body {
+    read_text "* nothing\nC1 a b 1f\n"
+} -returnCodes error -match glob -result {*extracted.spice: expected one subcircuit, found 0}
+
+test extraction-1.7 {an LTOP net that is not in the netlist is an error} -body {
+    measure_text [string map {LTOPP LTOPX} [netlist $even]]
+} -returnCodes error -result {the extracted netlist has no net LTOPP}
+
+test extraction-1.8 {values in farads, femtofarads and picofarads; pieces of a net add up} -body {
+    set text [string map {"Cw1 TOPP__p1 BP2 0.4f" "Cw1 TOPP__p1 BP2 2e-16\nCw9 TOPP__q BP2__r 0.0002p"} [netlist $even]]
+    set data [read_text $text]
+    list [format %.4f [::gledac::extraction::coupling $data TOPP BP2]] [::gledac::extraction::devices $data TOPP BP2]
+} -result {0.4000 {2 4.3355}}
+
+# per-MIM agreement: C2 carries 0.2 fF per MIM; the LSB units 0.2 fF
+# plus a share of the unit that puts them just inside or just past 0.1%
+proc lsb_parasitic {share} {
+    global mim
+    expr {0.2 + ($mim + 0.2) * $share}
+}
+
+test extraction-2.1 {equal units agree} -body {
+    set figures [measure_text [netlist $even]]
+    list [format %.4f [dict get $figures unit_msb]] [format %.4f [dict get $figures unit_lsb]] \
+        [format %.4f [dict get $figures difference]] [::gledac::extraction::verdicts $figures]
+} -result {2.3678 2.3678 0.0000 {1 1}}
+
+test extraction-2.2 {an LSB unit 0.099% larger passes, 0.101% larger fails} -body {
+    set result {}
+    foreach share {0.00099 0.00101} {
+        set value [lsb_parasitic $share]
+        set figures [measure_text [netlist [list {TOPP BP2} 0.4 {LTOPP BP3} $value {LTOPP BP4} $value]]]
+        lappend result [format %.3f [dict get $figures difference]] [lindex [::gledac::extraction::verdicts $figures] 0]
+    }
+    set result
+} -result {0.099 1 0.101 0}
+
+test extraction-2.3 {an LSB unit 0.101% smaller fails as well} -body {
+    set value [lsb_parasitic -0.00101]
+    set figures [measure_text [netlist [list {TOPP BP2} 0.4 {LTOPP BP3} $value {LTOPP BP4} $value]]]
+    list [format %.3f [dict get $figures difference]] [lindex [::gledac::extraction::verdicts $figures] 0]
+} -result {-0.101 0}
+
+# direct coupling to TOP, in units of the MSB unit (2.36775 fF here)
+test extraction-3.1 {the worst coupling is found in either order, and 0.0495 unit passes, 0.0505 fails} -body {
+    set unit 2.36775
+    set result {}
+    foreach {c3 c4} {0.0505 0.02 0.02 0.0505 0.0495 0.01} {
+        set figures [measure_text [netlist [dict merge $even [list {BP3 TOPP} [expr {$c3 * $unit}] {BP4 TOPP} [expr {$c4 * $unit}]]]]]
+        lassign [dict get $figures worst] name value
+        lappend result $name [format %.4f $value] [lindex [::gledac::extraction::verdicts $figures] 1]
+    }
+    set result
+} -result {C3 0.0505 0 C4 0.0505 0 C3 0.0495 1}
+
+# Cp by hand, in LSB units of 2.36775 fF: 10 fF of load is 4.2234
+# units and 4.7355 fF to VSS 2 units. The two VCM MIMs carry no
+# parasitic, 4.3355 fF or 1.8311 units, so -0.1689. The bridge carries
+# 0.4 fF on four MIMs, 9.071 fF or 3.8311 units, so (k - 1) times
+# 0.1689 = 0.5068 is added.
+test extraction-4.1 {Cp and its parts against a hand calculation} -body {
+    set figures [measure_text [netlist [dict merge $even {{LTOPP VSS} 4.7355 {LTOPP TOPP} 0.4}]]]
+    lmap name {cp_load cp_static cp_vcm cp_bridge cp} {format %.4f [dict get $figures $name]}
+} -result {4.2234 2.0000 -0.1689 0.5068 6.5613}
+
+test extraction-4.2 {a Cx unit with less parasitic than an LSB unit lowers Cp by the difference} -body {
+    set figures [measure_text [netlist [dict merge $even {{LTOPP VCM} 0.2}]]]
+    list [format %.4f [dict get $figures cp_vcm]] [format %.4f [expr {(2 * 2.16775 + 0.2) / 2.36775 - 2}]]
+} -result {-0.0845 -0.0845}
+
+# the trim view
+test extraction-5.1 {a trim view is read; a missing, empty or garbled one is an error} -body {
+    set result {}
+    foreach text [list "# x\ntrim -16\n" "# x\n" "trim 1.5\n" "trim 3\ntrim 4\n"] {
+        set path [makeFile $text view.trim]
+        catch {::gledac::build::read_trim $path} message
+        lappend result [regsub {^.*view.trim} $message {}]
+        removeFile view.trim
+    }
+    catch {::gledac::build::read_trim [file join [temporaryDirectory] none.trim]} message
+    lappend result [string match "no trim view at */none.trim" $message]
+} -result {-16 {: no trim line} {:1: expected one line "trim UNITS", got "trim 1.5"} {:2: expected one line "trim UNITS", got "trim 4"} 1}
+
+set plan [::gledac::build::plan {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1} 3 4 1.32]
+
+test extraction-5.2 {a trim of 30 units either way is drawn, 31 is refused} -body {
+    set sheet [dict get $plan sheet]
+    set result {}
+    foreach trim {-30 30 -31 31} {
+        if {[catch {::gledac::build::apply_trim $sheet $trim} message]} {
+            lappend result $message
+        } else {
+            set tally [dict create]
+            dict for {key name} [dict get $message sites] {
+                dict incr tally $name
+            }
+            lappend result [expr {[dict get $tally ring] + [dict get $tally cx]}] [dict get $tally empty]
+        }
+    }
+    set result
+} -result {250 46 {a trim of 30 units needs 30 empty sites, and the sheet has 16} {a trim of -31 units is past the trim range of 30 units} {a trim of 31 units is past the trim range of 30 units}}
+
+test extraction-5.3 {the trim removes MIMs from the netlist and keeps every site} -body {
+    set trimmed [::gledac::build::plan {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1} 3 4 1.32 -16]
+    set text [::gledac::build::netlist $trimmed test]
+    list [llength [regexp -all -inline -line {^XPC[0X]_\d+ LTOPP VCM VSS cdac_unit$} $text]] \
+        [dict size [dict get $trimmed sheet sites]]
+} -result {264 2448}
+
+# The array as extracted by make trim: the capacitance per MIM against
+# the kit's area and edge terms (2.168 fF) plus the top-to-bottom
+# wiring of a unit inside a sheet, 0.236 fF in the extraction of
+# cdac_abut (doc/cells.rst), so 2.404 fF. make test makes the trim
+# before the tests; without the extraction this test fails.
+test extraction-6.1 {the extracted capacitance per MIM of both arrays against the hand value of 2.404 fF, within 2 percent} -body {
+    set data [::gledac::extraction::read [file join $root build extracted cdac12.spice]]
+    set trim [::gledac::build::read_trim [file join $root cells cdac12.trim]]
+    set sizes [dict get [::gledac::build::plan {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1} 3 4 1.32 $trim] sizes]
+    set result {}
+    foreach side {P N} {
+        set figures [::gledac::extraction::measure $data $side $sizes $trim]
+        foreach name {unit_msb unit_lsb} {
+            lappend result [expr {abs([dict get $figures $name] / 2.404 - 1.0) < 0.02}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
+cleanupTests

@@ -9,11 +9,13 @@ The whole differential array (doc/array.rst) is planned by `gledac build` and dr
 | command | what it does |
 |---|---|
 | `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds, writes the switch schematics to build/spice, and builds the array: `gledac build`, then the Magic script that it writes, into build/gds/cdac12.gds and build/lef/cdac12.lef |
-| `make test` | builds, runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/cdac12.toml` |
+| `make measure` | extracts the array (without its nofill layers) with `signoff extract` and prints the capacitance per MIM of both arrays, the couplings to TOP and Cp of LTOP (doc/array.rst) |
+| `make trim` | as `make measure`, and fails unless Cp lies within the trim range, so that build/cdac12.trim holds the trim |
+| `make test` | builds, runs `make rules` and `make measure`, the tcltest suite (tests/all.tcl) and then `signoff run signoff/cdac12.toml` |
 | `bin/gledac weights -n N -m M -p "p_1 ... p_M"` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
 | `bin/gledac split -p "p_1 ... p_M" -msb 3 -k 4 -cx auto` | sizes the split array, its LSB excursion, Cx, the switching energy and the LTOP trim (sections 5.1 to 5.3, doc/sizing.rst) |
 | `bin/gledac noise -vref 1.2 -ktc 0.3lsb` | sizes the unit capacitor, estimates the area of the array and sizes the comparator noise of the benches (doc/sizing.rst) |
-| `bin/gledac build` | plans the differential array (doc/array.rst), prints its sizes, the Cx ring, the centroid error of each capacitor and the area, refuses a floorplan past 100,000 um2, and writes build/spice/cdac12.spice and build/cdac12/tile.tcl |
+| `bin/gledac build ?-trim FILE? ?-extracted FILE?` | plans the differential array (doc/array.rst), prints its sizes, the Cx ring, the centroid error of each capacitor and the area, refuses a floorplan past 100,000 um2, and writes build/spice/cdac12.spice and build/cdac12/tile.tcl; with -extracted it measures the extracted array and writes the trim |
 | `bin/gledac rules FILE.gds ?-top CELL?` | measures the wide-metal space rules of the specification on a layout with KLayout (rules/metal_space.py), prints each violation with its layer and place, and exits 1 on any |
 | `make rules` | runs `gledac rules` on every leaf cell and on the array; `make test` runs it before the tcltest suite |
 
@@ -49,7 +51,7 @@ AREA_UM2 = 96597
 
 ## Tools
 
-The build needs tclsh 8.6 with tcllib, GNU make, Magic and the IHP SG13G2 kit. It reads the kit from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` at /opt/pdk unless it is set, and stops with an error naming the path when the kit is missing there. The tcltest suite also runs Magic and ngspice, so it needs both on the path. `make test` takes about 15 minutes on two cores, most of it in the switch testbench and the planted faults (14.5 minutes in a `.ci/run` of commit 96da01a on a fresh clone held to two cores, with an empty HOME). Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
+The build needs tclsh 8.6 with tcllib, GNU make, Magic and the IHP SG13G2 kit. It reads the kit from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` at /opt/pdk unless it is set, and stops with an error naming the path when the kit is missing there. The tcltest suite also runs Magic and ngspice, so it needs both on the path. `make test` takes about 18 minutes on two cores, most of it in the switch testbench, the DRC of the array and the planted faults (17.5 minutes in a `.ci/run` of commit dec92c9 on a fresh clone held to two cores, with an empty HOME). Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means that the design is signed off. While items are open the last line reads `SIGNOFF OPEN`, and each open item stands in signoff/pending with its reason. The specification is signoff/cdac12.limits.toml, copied unchanged from the project's lock.
 
