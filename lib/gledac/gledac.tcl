@@ -70,6 +70,22 @@ LSB array of each side (to agree within 0.1 percent), the direct
 coupling of each LSB capacitor to TOP (below 0.05 unit), and Cp of
 LTOP with the external load of 10 fF, and writes the trim for that Cp
 as split -cp computes it.}
+    dict set usage sar {usage: gledac sar -n N -m M -p {p_1 ... p_M} ?-analog {a_2 ... a_M}? ?-offset {o_1 ... o_M}? ?-noise rms? ?-seed S? ?-points P?
+
+  -n -m -p  the array as for gledac weights
+  -analog   analog scale factor of each capacitor C_2 .. C_M in the
+            units of p, above 0 (default p_2 .. p_M)
+  -offset   comparator offset of each cycle 1 .. M in LSB (default 0)
+  -noise    rms of Gaussian comparator noise in LSB, from 0 to 100,
+            a new sample in every comparison (default 0)
+  -seed     seed of the noise, a whole number (default 1)
+  -points   inputs of the ramp per code, from 1 to 1024 (default 64)
+
+Runs the behavioural SAR loop: a ramp over the whole range with the
+points per code, and a coherent full-scale sine of 4096 samples and
+2003 periods. Prints dnl_max and inl_max (codes 1 to 2^N - 2, endpoint
+fit, from code density), missing_codes, enob, and dnl_code and
+inl_code, the codes of the largest DNL and INL.}
     dict set usage noise {usage: gledac noise -vref R -ktc Xlsb ?-temp C? ?-yield Y? ?-rate E? ?-cycle T? ?-channel W? ?-p {...} -msb m-1 -k k? ?-cx px|auto? ?-r R?
 
   -vref     reference in volts, above 0 and at most 3.6; one LSB is
@@ -454,6 +470,53 @@ proc ::gledac::command::build {arguments} {
     if {[dict exists $values -extracted]} {
         ::gledac::build::report_extraction $data $plan $trim $out
     }
+}
+
+# a list of count finite numbers, each passing the check of real
+proc ::gledac::numbers {option text count what low high} {
+    if {![string is list $text]} {
+        fail "$option is not a well-formed Tcl list: \"$text\""
+    }
+    if {[llength $text] != $count} {
+        fail "$option has [llength $text] entries, but the array asks for $count"
+    }
+    set i 0
+    lmap value $text {
+        incr i
+        real "entry $i of $option" $value $what $low $high
+    }
+}
+
+proc ::gledac::command::sar {arguments} {
+    lassign [::gledac::options $arguments {-n -m -p} {-noise 0 -seed 1 -points 64} {-analog -offset}] values
+    set described [::gledac::redundancy::describe [dict get $values -n] [dict get $values -m] [dict get $values -p]]
+    foreach note [::gledac::shortfalls $described] {
+        puts "note: $note"
+    }
+    dict with described {}
+    if {[dict exists $values -analog]} {
+        set analog [::gledac::numbers -analog [dict get $values -analog] [expr {$M - 1}] "a scale factor" {> 0} {}]
+    } else {
+        set analog [lmap value [lrange $p 1 end] {expr {double($value)}}]
+    }
+    if {[dict exists $values -offset]} {
+        set offsets [::gledac::numbers -offset [dict get $values -offset] $M "an offset in LSB" {>= -1e6} {<= 1e6}]
+    } else {
+        set offsets [lrepeat $M 0.0]
+    }
+    set noise [::gledac::real -noise [dict get $values -noise] "an rms in LSB" {>= 0} {<= 100}]
+    set seed [::gledac::integer -seed [dict get $values -seed] 0 2147483647]
+    set points [::gledac::integer -points [dict get $values -points] 1 1024]
+
+    set counts [::gledac::sar::ramp $N $analog $p $offsets $points $noise $seed]
+    set figures [::gledac::sar::density $counts $points]
+    set enob [::gledac::sar::enob $N $analog $p $offsets 4096 2003 $noise $seed]
+    ::gledac::print dnl_max [format %.4f [dict get $figures dnl_max]]
+    ::gledac::print inl_max [format %.4f [dict get $figures inl_max]]
+    ::gledac::print missing_codes [dict get $figures missing]
+    ::gledac::print enob [format %.3f $enob]
+    ::gledac::print dnl_code [dict get $figures dnl_code]
+    ::gledac::print inl_code [dict get $figures inl_code]
 }
 
 proc ::gledac::command::noise {arguments} {

@@ -16,6 +16,7 @@ The whole differential array (doc/array.rst) is planned by `gledac build` and dr
 | `bin/gledac split -p "p_1 ... p_M" -msb 3 -k 4 -cx auto` | sizes the split array, its LSB excursion, Cx, the switching energy and the LTOP trim (sections 5.1 to 5.3, doc/sizing.rst) |
 | `bin/gledac noise -vref 1.2 -ktc 0.3lsb` | sizes the unit capacitor, estimates the area of the array and sizes the comparator noise of the benches (doc/sizing.rst) |
 | `bin/gledac build ?-trim FILE? ?-extracted FILE?` | plans the differential array (doc/array.rst), prints its sizes, the Cx ring, the centroid error of each capacitor and the area, refuses a floorplan past 100,000 um2, and writes build/spice/cdac12.spice and build/cdac12/tile.tcl; with -extracted it measures the extracted array and writes the trim |
+| `bin/gledac sar -n N -m M -p "p_1 ... p_M"` | runs the behavioural SAR loop on a ramp and a sine with optional analog weights, comparator offsets and noise, and prints DNL, INL, missing codes and ENOB (doc/sar.rst) |
 | `bin/gledac rules FILE.gds ?-top CELL?` | measures the wide-metal space rules of the specification on a layout with KLayout (rules/metal_space.py), prints each violation with its layer and place, and exits 1 on any |
 | `make rules` | runs `gledac rules` on every leaf cell and on the array; `make test` runs it before the tcltest suite |
 
