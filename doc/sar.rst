@@ -88,6 +88,7 @@ the units of p, ``-offset`` of each of the M comparisons in LSB and
 ``-noise``, the rms of Gaussian noise added to every comparison, from a
 generator seeded by ``-seed``. It prints dnl_max, inl_max,
 missing_codes, enob, dnl_code and inl_code. The ramp of ``cdac12``
-with 64 points per code takes 1.2 s, 92 times as long as the same ramp
-in NumPy (``tclsh tests/sar_speed.tcl`` at the revision that holds this
-document, 2026-12-25, with the histograms equal).
+with 64 points per code takes 0.78 s, 45 times as long as the same ramp
+in NumPy, with the histograms equal (``tclsh tests/sar_speed.tcl`` at
+commit 5b0a0e7, 2026-12-25, on a machine that was running other jobs;
+the ratio moved from 45 to 92 over three runs).
