@@ -20,7 +20,7 @@ build/cdac12/tile.tcl build/spice/cdac12.spice &: $(ARRAY_SOURCES) cells/cdac12.
 	@mv build/cdac12/build.txt.tmp build/cdac12/build.txt
 	@cat build/cdac12/build.txt
 
-build/gds/cdac12.gds build/lef/cdac12.lef &: build/cdac12/tile.tcl cells/tile.tcl cells/draw.tcl | kit
+build/gds/cdac12.gds build/lef/cdac12.lef &: build/cdac12/tile.tcl cells/tile.tcl cells/draw.tcl cells/capcells.tcl cells/switch.tcl | kit
 	@mkdir -p build/log
 	rm -f build/gds/cdac12.gds build/lef/cdac12.lef build/trim/cdac12.gds
 	CELL=cdac12 $(MAGIC) cells/draw.tcl > build/log/cdac12.log 2>&1 < /dev/null || { tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp build/trim/cdac12.gds.tmp; exit 1; }
@@ -59,14 +59,14 @@ build/cdac12/trim.txt: build/gds/cdac12.gds build/spice/cdac12.spice
 	@mv build/cdac12/trim.txt.tmp build/cdac12/trim.txt
 	@sed -n '/^UNIT_MSB_FF_P/,$$p' build/cdac12/trim.txt
 
-# the project's wide-metal space check on every leaf cell and on the
-# array; a rules/ folder exists, so the target is phony
+# the project's wide-metal space and LU.b checks on every leaf cell and
+# on the array; a rules/ folder exists, so the target is phony
 rules: $(GDS) build/gds/cdac12.gds
 	@status=0; for cell in $(CELLS) cdac12; do echo "$$cell:"; bin/gledac rules build/gds/$$cell.gds || status=1; done; exit $$status
 
 test: all rules measure
 	tclsh tests/all.tcl
-	signoff run signoff/cdac12.toml
+	bin/gledac check
 
 # per-corner results of the last signoff run, for doc/results.rst
 results:

@@ -230,6 +230,60 @@ per um of gap and 55 fF on the 12,400 um of gaps of a sheet; the outer
 edge of the sheet adds about 20 fF. The shield under every gap is part
 of the design, so this coupling stays while it does.
 
+Rule checks
+-----------
+
+``gledac check`` runs the project's own rule checks on the built array
+and its switch cells, and then ``signoff run`` whole; ``-only rules``
+leaves signoff out. Each check is KLayout Python under rules/ and prints
+every violation with its place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - script
+     - what must hold
+   * - wide-metal space
+     - rules/metal_space.py
+     - the space rules of wide metal (M1.e to M5.f, TM2.bR), which the
+       kit's deck checks only in part
+   * - LU.b
+     - rules/latchup.py
+     - every part of an N+ area outside a well lies within 20 um of a
+       substrate tie, with the kit deck's own definitions of both
+   * - ring
+     - rules/array.py
+     - a ring of VSS dummies round each MSB block, and Cx units (MIM on
+       LTOP, Metal5 on VCM) on the whole outer ring of each LTOP sheet
+       and round its bridge block, with the nets of the Metal5 islands
+       found by connectivity
+   * - shield
+     - rules/array.py
+     - VSS Metal4 under every gap between Metal5 islands of an array
+   * - under_plate
+     - rules/array.py
+     - no Metal2 or Metal3 of a bottom-plate net under the Metal5 island
+       of a MIM of another net
+   * - keepout_tm1
+     - rules/array.py
+     - VSS TopMetal1 at least 4.9 um from each LTOP sheet
+   * - nofill, lef_obs
+     - rules/array.py
+     - the nofill layers from Metal1 to TopMetal2, and the LEF's
+       obstruction on TopMetal2, over both arrays of each side
+
+``gledac rules FILE.gds`` runs the first two on any layout. ``make rules``
+runs it on every leaf cell and on the array, and ``make test`` calls
+``gledac check``. On the revision that holds this document (``bin/gledac
+check -only rules``, 2026-12-25) every check passes: the farthest N+
+area lies 3.74 um from a tie in the array and in both switch cells, each
+MSB block has 168 ring sites and each LTOP sheet 245, the 10,227 um2 of
+gaps are covered, and VSS TopMetal1 keeps 4.9 um from LTOP. The planted
+faults missing_dummy_ring (the ring sites without their MIMs) and
+missing_shield (no Metal4 frame) are caught by ``gledac check -only
+rules`` in the faults check of ``signoff run``.
+
 Switches
 --------
 

@@ -11,13 +11,14 @@ The whole differential array (doc/array.rst) is planned by `gledac build` and dr
 | `make` | draws the leaf cells from cells/*.tcl with Magic and writes build/mag/*.mag and build/gds/*.gds, writes the switch schematics to build/spice, and builds the array: `gledac build`, then the Magic script that it writes, into build/gds/cdac12.gds and build/lef/cdac12.lef |
 | `make measure` | extracts the array (without its nofill layers) with `signoff extract` and prints the capacitance per MIM of both arrays, the couplings to TOP and Cp of LTOP (doc/array.rst) |
 | `make trim` | as `make measure`, and fails unless Cp lies within the trim range, so that build/cdac12.trim holds the trim |
-| `make test` | builds, runs `make rules` and `make measure`, the tcltest suite (tests/all.tcl) and then `signoff run signoff/cdac12.toml` |
+| `make test` | builds, runs `make rules` and `make measure`, the tcltest suite (tests/all.tcl) and then `bin/gledac check`, which ends with `signoff run signoff/cdac12.toml` |
 | `bin/gledac weights -n N -m M -p "p_1 ... p_M"` | prints W, z0, OR and q of a redundant array (sections 3.1 and 3.2 of the thesis) |
 | `bin/gledac split -p "p_1 ... p_M" -msb 3 -k 4 -cx auto` | sizes the split array, its LSB excursion, Cx, the switching energy and the LTOP trim (sections 5.1 to 5.3, doc/sizing.rst) |
 | `bin/gledac noise -vref 1.2 -ktc 0.3lsb` | sizes the unit capacitor, estimates the area of the array and sizes the comparator noise of the benches (doc/sizing.rst) |
 | `bin/gledac build ?-trim FILE? ?-extracted FILE?` | plans the differential array (doc/array.rst), prints its sizes, the Cx ring, the centroid error of each capacitor and the area, refuses a floorplan past 100,000 um2, and writes build/spice/cdac12.spice and build/cdac12/tile.tcl; with -extracted it measures the extracted array and writes the trim |
 | `bin/gledac sar -n N -m M -p "p_1 ... p_M"` | runs the behavioural SAR loop on a ramp and a sine with optional analog weights, comparator offsets and noise, and prints DNL, INL, missing codes and ENOB (doc/sar.rst) |
-| `bin/gledac rules FILE.gds ?-top CELL?` | measures the wide-metal space rules of the specification on a layout with KLayout (rules/metal_space.py), prints each violation with its layer and place, and exits 1 on any |
+| `bin/gledac rules FILE.gds ?-top CELL?` | measures the wide-metal space rules of the specification (rules/metal_space.py) and LU.b, the distance of every N+ area outside a well from a substrate tie (rules/latchup.py), on a layout with KLayout, prints each violation with its place and the farthest N+ distance, and exits 1 on any |
+| `bin/gledac check` | runs `gledac rules` on the array and the switch cells and the array's own checks (rules/array.py: dummy ring and Cx rings, shield, lines under plates, VSS TopMetal1 keep-out, nofill and the LEF's obstruction), then `signoff run signoff/cdac12.toml`; `-only rules` leaves signoff out |
 | `make rules` | runs `gledac rules` on every leaf cell and on the array; `make test` runs it before the tcltest suite |
 
 `bin/gledac COMMAND -help` lists the options of a command and their ranges. A list such as `-p` is one argument, so it is quoted in a shell. Each command prints `NAME = VALUE` lines. Bad input is refused with a one-line message on stderr and exit code 1, before any figure is printed.
