@@ -8,7 +8,7 @@ import pya
 
 # helpers shared by the rule checks, beside this script
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gds import CheckError, corners, number, read_top, run
+from gds import CheckError, corners, number, read_top, run, write_report
 
 # drawn layers that carry the nets, bottom to top, each joined to the
 # next; Vmim joins a MIM to the TopMetal1 above it
@@ -515,13 +515,7 @@ def main():
     if path is None or lef is None:
         raise CheckError("no layout or LEF given; run klayout -b -r array.py -rd gds=FILE -rd lef=FILE [-rd top=CELL] [-rd report=FILE]")
     lines, count = check(path, lef, given("top"))
-    text = "\n".join(lines) + "\n"
-    report = given("report")
-    if report is None:
-        sys.stdout.write(text)
-    else:
-        with open(report, "w") as channel:
-            channel.write(text)
+    write_report(lines, given("report"))
     return 1 if count else 0
 
 

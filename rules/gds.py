@@ -55,6 +55,16 @@ def read_top(path, name):
     return layout, tops[0]
 
 
+# the report on stdout, or in the file given
+def write_report(lines, report):
+    text = "\n".join(lines) + "\n"
+    if report is None:
+        sys.stdout.write(text)
+    else:
+        with open(report, "w") as channel:
+            channel.write(text)
+
+
 # exit 0 without violations, 1 with any, 2 when the check cannot run
 def run(name, main):
     try:

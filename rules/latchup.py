@@ -6,7 +6,7 @@ import pya
 
 # helpers shared by the rule checks, beside this script
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gds import CheckError, corners, number, read_top, run, to_units
+from gds import CheckError, corners, number, read_top, run, to_units, write_report
 
 layers = {
     "Activ": (1, 0),
@@ -147,13 +147,7 @@ def main():
     if frontend not in (None, "optional"):
         raise CheckError("frontend is optional or not given, got \"%s\"" % frontend)
     lines = check(path, given("top"), frontend)
-    text = "\n".join(lines) + "\n"
-    report = given("report")
-    if report is None:
-        sys.stdout.write(text)
-    else:
-        with open(report, "w") as channel:
-            channel.write(text)
+    write_report(lines, given("report"))
     return 1 if lines[-1] != "VIOLATIONS = 0" else 0
 
 

@@ -6,7 +6,7 @@ import pya
 
 # helpers shared by the rule checks, beside this script
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gds import CheckError, corners, number, read_top, run, to_units
+from gds import CheckError, corners, number, read_top, run, to_units, write_report
 
 layers = {
     "Metal1": (8, 0),
@@ -134,13 +134,7 @@ def main():
     if path is None:
         raise CheckError("no layout given; run klayout -b -r metal_space.py -rd gds=FILE [-rd top=CELL] [-rd report=FILE]")
     lines = check(path, given("top"))
-    text = "\n".join(lines) + "\n"
-    report = given("report")
-    if report is None:
-        sys.stdout.write(text)
-    else:
-        with open(report, "w") as channel:
-            channel.write(text)
+    write_report(lines, given("report"))
     return 1 if len(lines) > 1 else 0
 
 
