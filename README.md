@@ -2,7 +2,7 @@
 
 gledac sizes redundant split-capacitor DACs for SAR converters on IHP SG13G2 and draws the array in Magic. It evaluates the unified description of redundant SAR conversion in the thesis on SAR ADCs with digital redundancy (sections 3 and 5) and is run from tclsh. The first design is `cdac12`, a 12-bit, 15-cycle differential array with merged-capacitor switching, built from 1.2 V sg13_lv devices and unit `cap_cmim` capacitors.
 
-The whole differential array (doc/array.rst) is planned by `gledac build` and drawn from the capacitor leaf cells (doc/cells.rst) and the bottom-plate switch (doc/switch.rst). It passes DRC, LVS and extraction, and the switch is characterised at three corners. The LTOP trim, the behavioural SAR loop and the benches of the array are not written yet. Every item that is still open is listed in signoff/pending.
+The whole differential array (doc/array.rst) is planned by `gledac build` and drawn from the capacitor leaf cells (doc/cells.rst) and the bottom-plate switch (doc/switch.rst). It passes DRC, LVS, extraction and the project's own rule checks, and the switch is characterised at three corners. The behavioural SAR loop (doc/sar.rst) is written. The LTOP trim is written, but Magic's extraction puts Cp of LTOP at 35.7 units, past the trim range of 30, so no trim is drawn yet; the benches of the array are not written yet. Every item that is still open is listed in signoff/pending.
 
 ## Commands
 
