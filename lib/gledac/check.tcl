@@ -22,56 +22,25 @@ obstruction on TopMetal2 over the arrays). Prints every violation with
 its place and exits with 1 when any check finds one or cannot run, after
 signoff has run.}
 
-# Runs a KLayout script of rules/ with -rd defines and a report file.
-# Returns the exit status (0 or 1) and the report's text; a script that
-# stops (status 2 or more, or no report) is an error with its reason.
-proc ::gledac::check::klayout {name defines what} {
-    variable rules
-    set script [file join $rules $name]
-    set klayout [auto_execok klayout]
-    if {$klayout eq ""} {
-        ::gledac::fail "klayout is not on PATH, and $what runs in it"
-    }
-    if {![file readable $script]} {
-        ::gledac::fail "$what, $script, is missing"
-    }
-    close [file tempfile report]
-    close [file tempfile errors]
-    try {
-        file delete $report
-        set code [catch {exec {*}$klayout -b -r $script {*}$defines -rd report=$report 2> $errors} output options]
-        set status 0
-        if {$code} {
-            set details [dict get $options -errorcode]
-            if {[lindex $details 0] ne "CHILDSTATUS"} {
-                ::gledac::fail "klayout did not finish $what: $output"
-            }
-            set status [lindex $details 2]
-        }
-        set channel [open $errors]
-        set reason [string trim [read $channel]]
-        close $channel
-        if {$status ni {0 1} || ![file exists $report]} {
-            ::gledac::fail "$what stopped (klayout exited with status $status): [lindex [split $reason \n] end]"
-        }
-        set channel [open $report]
-        set text [read $channel]
-        close $channel
-    } finally {
-        file delete $report $errors
-    }
-    list $status $text
-}
-
 # the violations and figures of the array's own checks
 proc ::gledac::check::array {gds lef} {
     variable violation
+    variable rules
     foreach {path kind} [list $gds GDS $lef LEF] {
         if {![file readable $path]} {
             ::gledac::fail "no $kind of the array at $path; run make first"
         }
     }
-    lassign [klayout array.py [list -rd gds=[file normalize $gds] -rd lef=[file normalize $lef]] "the array's rule check"] status text
+    set script [file join $rules array.py]
+    set klayout [auto_execok klayout]
+    if {$klayout eq ""} {
+        ::gledac::fail "klayout is not on PATH, and the array's rule check runs in it"
+    }
+    if {![file readable $script]} {
+        ::gledac::fail "the array's rule check $script is missing"
+    }
+    lassign [::gledac::rules::measure $klayout $script [list -rd gds=[file normalize $gds] -rd lef=[file normalize $lef]] \
+        $gds "the array's rule check"] status text
     set lines [split [string trimright $text \n] \n]
     if {![regexp {^VIOLATIONS = ([0-9]+)$} [lindex $lines end] -> count]} {
         ::gledac::fail "the report of the array's rule check does not end with VIOLATIONS = N: \"[lindex $lines end]\""

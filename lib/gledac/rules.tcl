@@ -49,7 +49,7 @@ proc ::gledac::rules::reason {path} {
     if {[llength $lines] == 0} {
         return ""
     }
-    regsub {^(metal_space|latchup): } [lindex $lines end] {} last
+    regsub {^(metal_space|latchup|array): } [lindex $lines end] {} last
     return $last
 }
 
