@@ -52,10 +52,18 @@ measure: build/cdac12/trim.txt
 trim: build/cdac12/trim.txt
 	@test -s build/cdac12.trim || { echo "make: no trim in build/cdac12.trim, see build/cdac12/trim.txt"; exit 1; }
 
-build/cdac12/trim.txt: build/gds/cdac12.gds build/spice/cdac12.spice
+# the report of the array's own rule checks, for the area of the Metal5
+# gaps under each LTOP sheet (SLOT_UM2); build/gds and build/trim hold
+# the same Metal4, Metal5 and TopMetal1
+build/cdac12/array.txt: build/gds/cdac12.gds build/lef/cdac12.lef rules/array.py rules/gds.py
+	rm -f $@
+	klayout -b -r rules/array.py -rd gds=build/gds/cdac12.gds -rd lef=build/lef/cdac12.lef -rd report=$@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+build/cdac12/trim.txt: build/gds/cdac12.gds build/spice/cdac12.spice build/cdac12/array.txt
 	rm -f build/extracted/cdac12.spice build/cdac12.trim
 	signoff extract -D array=trim signoff/cdac12.toml cdac12
-	bin/gledac build -trim cells/cdac12.trim -extracted build/extracted/cdac12.spice > build/cdac12/trim.txt.tmp || { cat build/cdac12/trim.txt.tmp; rm -f build/cdac12/trim.txt.tmp; exit 1; }
+	bin/gledac build -trim cells/cdac12.trim -extracted build/extracted/cdac12.spice -slots build/cdac12/array.txt > build/cdac12/trim.txt.tmp || { cat build/cdac12/trim.txt.tmp; rm -f build/cdac12/trim.txt.tmp; exit 1; }
 	@mv build/cdac12/trim.txt.tmp build/cdac12/trim.txt
 	@sed -n '/^UNIT_MSB_FF_P/,$$p' build/cdac12/trim.txt
 

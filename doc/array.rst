@@ -189,9 +189,12 @@ nothing.
    * - CP and its parts
      - the capacitance of LTOP that the trim must compensate, in LSB
        units: the external load, LTOP to static nets other than VCM,
-       LTOP to VCM beyond the Cx MIMs, the bridge beyond its MIMs, and
-       the ratio of the LSB to the MSB unit
+       LTOP to VCM beyond the Cx MIMs, the bridge beyond its MIMs, the
+       ratio of the LSB to the MSB unit, and less the slots (CP_SLOT)
      - 20 units with the load; 30 units of trim range
+   * - CP_EXTRACTED
+     - the same with the slots, as the extraction gives it
+     -
 
 The trim moves C0 + Cx so that Cs = (C_LSB + Cp) / (k - 1) holds for
 the extracted capacitances, as ``gledac split -cp`` computes it. It
@@ -199,11 +202,46 @@ removes the MIMs of designated Cx sites (the Cx sites above the LSB
 capacitors, then those in the bridge block) or restores MIMs on the
 empty sites, so every site of the ring and its Metal5 stay. A trim past
 30 units either way is refused. The trim has converged when the
-extraction of the trimmed array gives the same trim.
+extraction of the trimmed array gives the same trim. signoff's
+``rebuilt`` check holds cells/cdac12.trim equal to build/cdac12.trim.
 
-The extraction of the revision that holds this document (``make
-measure`` with ``trim 0``, signoff 1.6c, 2026-12-25) gives the same
-figures on both sides.
+Slots
+~~~~~
+
+Magic's extraction takes TopMetal1 over a gap between two Metal5
+islands, with the Metal4 shield under the gap, as a plate of TopMetal1
+over Metal4: 19.309 aF/um2 in the default variant of the kit's
+extraction rules, 4.63 aF per um of a 0.24 um gap. A gap 0.24 um wide
+in Metal5 0.49 um thick is a slot that the field hardly enters: a 2D
+field solve of the cross-section (``python3 doc/slot_field.py``, 51 s)
+gives 0.0011 aF per um from TopMetal1 to the Metal4 bar under it,
+1/4,000 of the plate, and the field over the gap ends on the edges of
+the islands instead (110.2 aF per um per site to Metal5 against 100.4
+for the plates alone). The same solve gives the kit's plates of
+TopMetal1 over Metal5 and over Metal4 without islands to the third
+decimal, and the coupling to the bar rises to 2.05 aF per um at a gap
+of 1 um and 12.06 at 2 um. The solve is 2D, with one oxide of 4.1, and
+leaves out the vias and the MIMs.
+
+rules/array.py reports the area of these slots under each LTOP sheet
+(SLOT_UM2), and ``gledac build -slots`` takes the plate on that area
+out of Cp: 2,840.868 um2, 54.85 fF or 22.93 units a side. In a flat
+Magic extraction of a copy of the array (trim -14) whose Metal4 under
+the LTOPP sheet was cut free of VSS and labelled apart (doc/slot_cut.py
+on build/trim/cdac12.gds), LTOPP coupled 56.09 fF to that Metal4 and
+19.17 fF to the rest of VSS, so the area accounts for all but 1.24 fF
+of the coupling to the shield.
+
+signoff's netlist keeps the plate, so in its benches LTOP carries
+22.93 units of Cp that the trim does not compensate; that stands in
+signoff/pending as a fault of the tool (gledac:tool:slot_coupling), with
+the figures of the steps bench on both netlists (doc/steps.rst).
+
+Figures
+~~~~~~~
+
+``make measure`` at the revision that holds this document (trim -14,
+signoff 1.6c, 2026-12-25) gives the same figures on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -215,20 +253,27 @@ figures on both sides.
    * - hand value
      - 2.404 fF: 2.168 fF of the MIM and 0.236 fF of top-to-bottom
        wiring of a unit inside a sheet (doc/cells.rst)
+   * - per MIM, C2 and C3
+     - 2.3884 fF and 2.3919 fF
    * - largest direct coupling to TOP
      - C6, 0.0011 unit
    * - LTOP to VSS
-     - 75.3 fF, 31.47 units
+     - 75.3 fF, 31.47 units, of which the slots are 54.85 fF
+   * - CP_EXTRACTED
+     - 37.31 units: load 4.18, VSS 31.47, VCM 3.28, bridge 0.56, unit
+       ratio -2.18
    * - Cp
-     - 35.67 units: load 4.18, VSS 31.47, VCM 1.64, bridge 0.56,
-       unit ratio -2.18
+     - 14.38 units, less the slots (-22.93)
+   * - trim
+     - -14 units, residual -0.38 units, converged
 
-Cp lies past the trim range, so no trim is drawn yet. Most of LTOP to
-VSS is the coupling of the TopMetal1 sheet through the 0.24 um gaps
-between Metal5 islands to the Metal4 shield beneath them, about 4.4 aF
-per um of gap and 55 fF on the 12,400 um of gaps of a sheet; the outer
-edge of the sheet adds about 20 fF. The shield under every gap is part
-of the design, so this coupling stays while it does.
+Cp of 14.38 units lies within the budget of 20 units: 4.18 of the
+load, 8.54 of the sheet's edges and its other couplings to VSS, 3.28
+of the Cx sites beyond their MIMs (1.64 before the trim: each of the 14
+sites without its MIM keeps 0.28 fF of wiring), 0.56 of the bridge,
+and -2.18 because the LSB unit is 0.090 percent larger than the MSB
+unit. The first pass, with trim 0, gave Cp 12.74 and a trim of -13;
+the second -14, and the third the same.
 
 Rule checks
 -----------

@@ -40,7 +40,8 @@ First review
      - high
      - the trim is a committed view with a ``[[rebuilt]]`` entry, and a
        missing or unreadable extraction is an error
-     - not built yet (pending: gledac:lsb_parasitic_trim)
+     - cells/cdac12.trim (-14 units) and the ``rebuilt`` check of
+       ``signoff run``; tests/extraction.test (extraction-1.*, 4.*)
    * - 3
      - the LSB node passes 1.4 V at ff_hot once decisions carry the
        errors that the settling rows and the redundancy allow
@@ -58,16 +59,19 @@ First review
      - the fault is planted as one bridge unit of four MIMs and caught
        by inl_max. The dnl_max entry stays and is listed as a miss
        where it does not fail
-     - not built yet (pending: gledac:fault:bridge_one_unit_short)
+     - faults bridge_one_unit_short_inl and _dnl in ``signoff run``: DNL
+       stays at 0.98 LSB (a listed miss), and inl_max fails without the
+       fault as well, so neither catches it yet (pending:
+       cdac12:faults:bridge_one_unit_short_*)
    * - 5
      - a short bridge planted before the trim is trimmed away
      - high
      - the fault patch drops one bridge unit after the trim, and the
        trim may move C0 + Cx only as far as the Cp budget explains
      - ``gledac split -cp`` refuses a trim past 30 units
-       (tests/split.test, split-5.*). The trim view and the fault are
-       not built yet (pending: gledac:lsb_parasitic_trim,
-       gledac:fault:bridge_one_unit_short)
+       (tests/split.test, split-5.*); the fault patch
+       (tests/faults/bridge_one_unit_short.patch) changes the bridge
+       block of the trimmed array
    * - 6
      - a bridge cell's Metal5 beside an LSB cell couples to TOP past the
        bridge (0.4 to 0.5 LSB per edge)
@@ -127,8 +131,10 @@ First review
        measures 0.083 fF/um for an LTOP edge 1.64 um from VSS TopMetal1
        and 0.031 fF/um at 4.9 um, as the plan takes (doc/cells.rst)
      - ``gledac split -cp`` takes the trim range of 30 units
-       (tests/split.test, split-5.2, split-5.3). The tiler is not built
-       yet (pending: gledac:build, gledac:lsb_parasitic_trim)
+       (tests/split.test, split-5.2, split-5.3). The tiled array keeps
+       4.9 um (rules/array.py, keepout_tm1), and its Cp is 14.38 units
+       once the plate through the Metal5 slots is left out
+       (doc/array.rst)
    * - 13
      - eq. (19) counts one side, so a check against it on cdac12 is off
        by 1.7 to 3.4 times
@@ -144,10 +150,7 @@ Second set of cases
 -------------------
 
 Both cases hold for the plan and return as cases 16 and 17 of the
-review of the change below. Neither part is built yet, and the array's
-rows in signoff/pending (gledac:build, gledac:lsb_parasitic_trim and
-cdac12:spec:inl_max) stay open until the tiled array is judged with
-them.
+review of the change below, where their covering parts are named.
 
 .. list-table::
    :header-rows: 1
@@ -164,14 +167,14 @@ them.
      - high
      - the port table states a fixed LTOP load, every bench connects it,
        and the Cp budget and the trim count it
-     - not built yet
+     - case 16 below
    * - 2
      - TopMetal2 routing or fill over the LTOP sheet adds Cp after sign-off
        (a 20 um VSS strap over 120 um adds about 14 units)
      - high
      - no-fill and no-routing regions up to TopMetal2 over both sheets,
        required by the layout rule check and stated in the datasheet
-     - not built yet
+     - case 17 below
 
 Found during the work
 ---------------------
@@ -251,6 +254,29 @@ Found during the work
      - the normal quantile comes from tcllib's ``math::special::invnorm``
      - tests/noise.test (noise-2.3 against mpmath down to a tail of
        1e-15)
+   * - 9
+     - Magic's extraction takes TopMetal1 over each 0.24 um gap between
+       Metal5 islands as a plate onto the Metal4 shield, 54.85 fF (22.93
+       units) of LTOP to VSS a side, which put Cp at 35.67 units, past the
+       trim range; a 2D field solve of the slot gives 1/4,000 of the plate
+     - high
+     - ``gledac build -slots`` leaves the plate on the slot area that
+       rules/array.py measures out of Cp (14.38 units, trim -14), and
+       signoff's netlist, which keeps it, stands in signoff/pending as a
+       fault of the tool
+     - tests/extraction.test (extraction-4.3 to 4.8), tests/array_rules.test
+       (array_rules-1.3a, 2.4, 4.3); doc/slot_field.py and
+       doc/slot_cut.py, run once (doc/array.rst); pending:
+       gledac:tool:slot_coupling
+   * - 10
+     - the capacitors of the MSB block differ in capacitance per MIM
+       (2.3884 fF for C2, 2.3919 fF for C3), and 0.15 percent of C3 is
+       0.73 LSB, so DNL stays near 1 LSB and 2 codes go missing at ff_hot
+       even without the slot plate
+     - high
+     - not mended; the per-MIM figure of each capacitor is printed by
+       ``make measure``
+     - pending: cdac12:spec:missing_codes
 
 Review of the change to pitch, LTOP load and keep-out
 -----------------------------------------------------
@@ -286,8 +312,8 @@ Review of the change to pitch, LTOP load and keep-out
      - high
      - a fixed external load of 10 fF on each LTOP in the port table, the
        trim and every bench
-     - not built yet (pending: gledac:build, gledac:lsb_parasitic_trim,
-       cdac12:spec:inl_max)
+     - ``make measure`` counts 4.18 units of load; the steps bench
+       carries an sg13_lv NMOS of 10.04 fF on each LTOP (doc/steps.rst)
    * - 17
      - metal or fill over the LTOP sheet after sign-off changes Cp
      - high
@@ -340,5 +366,7 @@ Review of the change to pitch, LTOP load and keep-out
      - high
      - ``option klu`` in every bench, rc and the transistor switches
        only where settling is judged, a lighter netlist elsewhere
-     - not built yet (pending: cdac12:spec:settle_c*,
-       gledac:weights_vs_steps)
+     - the steps bench keeps the capacitors of the extracted netlist,
+       about 5 s a run against 5 min for the whole netlist, with steps
+       equal within 0.17 percent at tt (doc/steps.rst). The settle
+       bench is not written (pending: cdac12:spec:settle_c*)

@@ -302,10 +302,12 @@ class Checker:
         self.vss = self.named("VSS", "the dummy ring and the shield are on VSS")
         self.vcm = self.named("VCM", "the Cx units are on VCM")
         self.arrays = []
+        self.ltops = []
         self.top_nets = set(net.key for net in self.tops())
         for side in sides:
             top = self.named("TOP" + side)
             ltop = self.named("LTOP" + side)
+            self.ltops.append(ltop)
             self.check_block(top)
             self.check_sheet(top, ltop)
 
@@ -411,6 +413,16 @@ class Checker:
                 self.array_names(polygon.bbox()), self.area(area)), polygon.bbox())
         self.figure("SHIELD_GAPS_UM2", self.area(gaps.area()))
         self.figure("SHIELD_UNCOVERED_UM2", self.area(total))
+        # the slots of each LTOP sheet: gaps under its TopMetal1 with
+        # Metal4 of any net under them, which Magic's extraction takes as
+        # a plate of TopMetal1 over Metal4 (gledac build -slots)
+        metal4 = pya.Region()
+        for net in self.nets:
+            metal4 += net.regions["Metal4"]
+        metal4.merge()
+        for ltop in self.ltops:
+            slots = gaps & ltop.regions["TopMetal1"] & metal4
+            self.figure("SLOT_UM2_%s" % ltop.name, self.area(slots.area()))
 
     # under_plate: Metal2 and Metal3 of a net under the island of a MIM
     # whose bottom plate is another net

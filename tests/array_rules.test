@@ -115,7 +115,27 @@ def measure(path):
 
     metal4 = pya.Region(top.begin_shapes_rec(layout.find_layer(50, 0)))
     uncovered = gaps - metal4
-    return "%d %.6f %.6f" % (len(islands), gaps.area() * dbu * dbu, uncovered.area() * dbu * dbu)
+
+    # the slots of each LTOP sheet: its gaps under the TopMetal1 shape
+    # that holds its label, over Metal4
+    metal6 = pya.Region(top.begin_shapes_rec(layout.find_layer(126, 0)))
+    metal6.merge()
+    slots = []
+    for name in ("LTOPP", "LTOPN"):
+        sheet = pya.Region()
+        for datatype in (0, 25):
+            index = layout.find_layer(126, datatype)
+            if index is None:
+                continue
+            shapes = top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text() and shape.text.string == name:
+                    point = shapes.trans() * shape.text.trans.disp
+                    sheet += metal6.interacting(pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+                shapes.next()
+        slots.append((gaps & sheet & metal4).area() * dbu * dbu)
+    return "%d %.6f %.6f %.6f %.6f" % (len(islands), gaps.area() * dbu * dbu, uncovered.area() * dbu * dbu, slots[0], slots[1])
 
 
 for path in gds.split(","):
@@ -135,8 +155,8 @@ if {$status != 0} {
     error "the second measurement of the shield stopped with status $status: $errors"
 }
 foreach name $names line [split $output \n] {
-    lassign $line islands gaps uncovered
-    dict set measured $name [list $islands [format %.4f $gaps] [format %.5f $uncovered]]
+    lassign $line islands gaps uncovered slot_p slot_n
+    dict set measured $name [list $islands [format %.4f $gaps] [format %.5f $uncovered] [format %.4f $slot_p] [format %.4f $slot_n]]
 }
 
 proc second {name} {
@@ -163,6 +183,11 @@ test array_rules-1.3 {the real array: the second measurement of the shield finds
     list $islands $gaps [dict get $real figures SHIELD_GAPS_UM2] $uncovered
 } -result {8562 10227.0232 10227.0232 0.00000}
 
+test array_rules-1.3a {the real array: the slots of each LTOP sheet, gaps under its TopMetal1 over Metal4, agree with the second measurement} -body {
+    lassign [second real] islands gaps uncovered slot_p slot_n
+    list [figures $real SLOT_UM2_LTOPP SLOT_UM2_LTOPN] $slot_p $slot_n
+} -result {{2840.868 2840.868} 2840.8680 2840.8680}
+
 test array_rules-1.4 {a copy of the real array without one dummy MIM and with Metal4 cut under one gap fails ring and shield at their places, and the second measurement gives the same 0.12 um2} -body {
     set run [check [gds real_cut] $real_lef]
     list {*}[outcome $run] [figures $run SHIELD_UNCOVERED_UM2] [lindex [second real_cut] 2]
@@ -184,6 +209,22 @@ test array_rules-2.3 {the small array: the second measurement finds the same gap
     lassign [second limits] islands gaps uncovered
     list $islands $gaps [dict get $limits figures SHIELD_GAPS_UM2] $uncovered
 } -result {162 196.7064 196.7064 0.00000}
+
+test array_rules-2.4 {the small array: the slots of each LTOP sheet are above 0 and agree with the second measurement} -body {
+    lassign [second limits] islands gaps uncovered slot_p slot_n
+    lassign [figures $limits SLOT_UM2_LTOPP SLOT_UM2_LTOPN] figure_p figure_n
+    list [expr {$figure_p > 0}] [expr {$figure_n > 0}] [expr {abs($figure_p - $slot_p) < 1e-4}] [expr {abs($figure_n - $slot_n) < 1e-4}]
+} -result {1 1 1 1}
+
+test array_rules-4.3 {shield: a gap without Metal4 under the LTOPP sheet leaves the slots of LTOPP smaller by its area, 0.4056 um2, in both measurements, and those of LTOPN as they were} -body {
+    set run [case shield_gap]
+    lassign [second shield_gap] islands gaps uncovered slot_p slot_n
+    lassign [second limits] islands gaps uncovered base_p base_n
+    lassign [figures $run SLOT_UM2_LTOPP SLOT_UM2_LTOPN] figure_p figure_n
+    lassign [figures $limits SLOT_UM2_LTOPP SLOT_UM2_LTOPN] limit_p limit_n
+    list [format %.4f [expr {$limit_p - $figure_p}]] [format %.4f [expr {$base_p - $slot_p}]] \
+        [format %.4f [expr {$limit_n - $figure_n}]] [format %.4f [expr {$base_n - $slot_n}]]
+} -result {0.4056 0.4056 0.0000 0.0000}
 
 test array_rules-3.1 {ring: a dummy of TOPN not joined to VSS, a Cx site of the ring of LTOPN, a dummy of TOPP and a Cx site of the L round the bridge of LTOPP, each without its MIM, fail at their places} -body {
     outcome [case ring]

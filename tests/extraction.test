@@ -30,11 +30,11 @@ proc netlist {parasitics} {
     join $lines \n
 }
 
-proc measure_text {text} {
+proc measure_text {text {slots 0}} {
     global sizes
     set path [makeFile $text extracted.spice]
     try {
-        ::gledac::extraction::measure [::gledac::extraction::read $path] P $sizes 0
+        ::gledac::extraction::measure [::gledac::extraction::read $path] P $sizes 0 $slots
     } finally {
         removeFile extracted.spice
     }
@@ -148,6 +148,71 @@ test extraction-4.2 {a Cx unit with less parasitic than an LSB unit lowers Cp by
     list [format %.4f [dict get $figures cp_vcm]] [format %.4f [expr {(2 * 2.16775 + 0.2) / 2.36775 - 2}]]
 } -result {-0.0845 -0.0845}
 
+# The slots: 100 um2 of gap under LTOPP over Metal4 is 1.9309 fF,
+# 0.8155 units of 2.36775 fF, which Cp leaves out and the extracted Cp
+# keeps; 4.7355 fF to VSS are 2 units.
+test extraction-4.3 {Cp leaves out the plate through the slots, by hand} -body {
+    set figures [measure_text [netlist [dict merge $even {{LTOPP VSS} 4.7355 {LTOPP TOPP} 0.4}]] 100]
+    lmap name {cp_slot cp_extracted cp} {format %.4f [dict get $figures $name]}
+} -result {-0.8155 6.5613 5.7458}
+
+test extraction-4.4 {slots of just past the static capacitance are an error, just within it are not} -body {
+    set result {}
+    foreach area {245.2 245.3} {
+        if {[catch {measure_text [netlist [dict merge $even {{LTOPP VSS} 4.7355}]] $area} message]} {
+            lappend result $message
+        } else {
+            lappend result [format %.4f [dict get $message cp_static]] [format %.4f [dict get $message cp_slot]]
+        }
+    }
+    set result
+} -result {2.0000 -1.9996 {the slots of LTOPP (2.00 units) exceed its extracted capacitance to static nets (2.00 units)}}
+
+test extraction-4.5 {a slot area that is not a number from 0 is an error} -body {
+    set result {}
+    foreach area {-1 many {}} {
+        catch {measure_text [netlist $even] $area} message
+        lappend result $message
+    }
+    set result
+} -result {{the slot area of LTOPP must be a number of um2 from 0, got "-1"} {the slot area of LTOPP must be a number of um2 from 0, got "many"} {the slot area of LTOPP must be a number of um2 from 0, got ""}}
+
+test extraction-4.6 {the slot areas are read from the report of rules/array.py; a missing side, a garbled or a second line, or no report is an error} -body {
+    set result {}
+    foreach text [list "X = 1\nSLOT_UM2_LTOPP = 2840.868\nSLOT_UM2_LTOPN = 12\n" "SLOT_UM2_LTOPP = 2840.868\n" \
+            "SLOT_UM2_LTOPP = 1e3\nSLOT_UM2_LTOPN = 1\n" "SLOT_UM2_LTOPP = 1\nSLOT_UM2_LTOPN = 1\nSLOT_UM2_LTOPP = 2\n"] {
+        set path [makeFile $text array.txt]
+        catch {::gledac::build::read_slots $path} message
+        lappend result [regsub {^.*array.txt} $message {}]
+        removeFile array.txt
+    }
+    catch {::gledac::build::read_slots [file join [temporaryDirectory] none.txt]} message
+    lappend result [string match "no report of rules/array.py at */none.txt" $message]
+} -result {{LTOPP 2840.868 LTOPN 12} {: no SLOT_UM2_LTOPN line} {:1: expected "SLOT_UM2_LTOPP = AREA" once a side, got "SLOT_UM2_LTOPP = 1e3"} {:3: expected "SLOT_UM2_LTOPP = AREA" once a side, got "SLOT_UM2_LTOPP = 2"} 1}
+
+# The tech file gives the plate for the default variant first (19.309),
+# then for the variants of high and low capacitance (21.240, 17.378);
+# signoff's extraction sets no style, so Magic takes the default.
+test extraction-4.7 {the slot coefficient is the kit's Magic plate of TopMetal1 over Metal4 in the default variant} -body {
+    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+    set channel [open $kit]
+    set text [read $channel]
+    close $channel
+    set values [lmap {line value} [regexp -all -inline -line {^\s*defaultoverlap\s+allm6\s+metal6\s+allm4\s+metal4\s+(\S+)\s*$} $text] {set value}]
+    list $values [expr {$::gledac::extraction::slot_overlap * 1000}]
+} -result {{19.309 21.240 17.378} 19.309}
+
+test extraction-4.8 {gledac build takes -extracted and -slots together only, and exits 1 otherwise} -body {
+    set out [file join [temporaryDirectory] build_slots]
+    set result {}
+    foreach options {{-extracted none.spice} {-slots none.txt}} {
+        lassign [run build -trim [file join $root cells cdac12.trim] {*}$options -out $out] status output errors
+        lappend result $status $errors
+    }
+    file delete -force $out
+    set result
+} -result {1 {gledac: options -extracted and -slots go together: the extracted array and the report of rules/array.py on it} 1 {gledac: options -extracted and -slots go together: the extracted array and the report of rules/array.py on it}}
+
 # the trim view
 test extraction-5.1 {a trim view is read; a missing, empty or garbled one is an error} -body {
     set result {}
@@ -198,7 +263,7 @@ test extraction-6.1 {the extracted capacitance per MIM of both arrays against th
     set sizes [dict get [::gledac::build::plan {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1} 3 4 1.32 $trim] sizes]
     set result {}
     foreach side {P N} {
-        set figures [::gledac::extraction::measure $data $side $sizes $trim]
+        set figures [::gledac::extraction::measure $data $side $sizes $trim 0]
         foreach name {unit_msb unit_lsb} {
             lappend result [expr {abs([dict get $figures $name] / 2.404 - 1.0) < 0.02}]
         }

@@ -608,14 +608,43 @@ proc ::gledac::build::apply_trim {sheet trim} {
     return $sheet
 }
 
-# the trim of a committed or built trim view
-proc ::gledac::build::read_trim {path} {
+# the lines of a file, or an error that names what is missing
+proc ::gledac::build::lines_of {path what} {
     if {![file readable $path]} {
-        ::gledac::fail "no trim view at $path"
+        ::gledac::fail "no $what at $path"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+# The slot area of each LTOP sheet, a dict LTOPP -> um2, from the report
+# of rules/array.py (lines SLOT_UM2_LTOPP = 2840.868)
+proc ::gledac::build::read_slots {path} {
+    set lines [lines_of $path "report of rules/array.py"]
+    set slots [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match SLOT_UM2_* $line]} {
+            if {![regexp {^SLOT_UM2_(LTOP[PN]) = ([0-9]+(?:\.[0-9]*)?)$} $line -> net area] || [dict exists $slots $net]} {
+                ::gledac::fail "$path:$number: expected \"SLOT_UM2_LTOPP = AREA\" once a side, got \"$line\""
+            }
+            dict set slots $net $area
+        }
+    }
+    foreach net {LTOPP LTOPN} {
+        if {![dict exists $slots $net]} {
+            ::gledac::fail "$path: no SLOT_UM2_$net line"
+        }
+    }
+    return $slots
+}
+
+# the trim of a committed or built trim view
+proc ::gledac::build::read_trim {path} {
+    set lines [lines_of $path "trim view"]
     set trim ""
     set number 0
     foreach line $lines {
@@ -641,11 +670,11 @@ proc ::gledac::build::trim_text {trim} {
 }
 
 # Figures of the extraction of both sides and the trim that follows
-proc ::gledac::build::report_extraction {data plan trim out} {
+proc ::gledac::build::report_extraction {data plan trim out slot_areas} {
     set sizes [dict get $plan sizes]
     set cps {}
     foreach side {P N} {
-        set figures [::gledac::extraction::measure $data $side $sizes $trim]
+        set figures [::gledac::extraction::measure $data $side $sizes $trim [dict get $slot_areas LTOP$side]]
         lassign [::gledac::extraction::verdicts $figures] agree low
         dict with figures {}
         ::gledac::print UNIT_MSB_FF_$side [format %.4f $unit_msb]
@@ -660,6 +689,8 @@ proc ::gledac::build::report_extraction {data plan trim out} {
         foreach part {load static vcm bridge ratio} {
             ::gledac::print CP_[string toupper $part]_$side [format %.2f [set cp_$part]]
         }
+        ::gledac::print CP_EXTRACTED_$side [format %.2f $cp_extracted]
+        ::gledac::print CP_SLOT_$side [format %.2f $cp_slot]
         ::gledac::print CP_$side [format %.2f $cp]
         lappend cps $cp
     }

@@ -8,6 +8,11 @@ namespace eval ::gledac::extraction {
     # capacitor to TOP, in units
     variable agreement_limit 0.1
     variable coupling_limit 0.05
+    # Magic's plate capacitance of TopMetal1 over Metal4, in fF per um2
+    # (the kit's ihp-sg13g2-extract.tech, defaultoverlap allm6 metal6
+    # allm4 metal4 19.309), which the extraction books for TopMetal1
+    # over a 0.24 um gap between Metal5 islands with Metal4 under it
+    variable slot_overlap 0.019309
 }
 
 # a SPICE value with an optional scale suffix, in fF
@@ -116,9 +121,16 @@ proc ::gledac::extraction::devices {data top bottom} {
 # to its own bottom plate), the capacitance per MIM of the MSB and the
 # LSB array and their difference, the direct coupling of each LSB
 # capacitor to TOP in units, the bridge and the rest of LTOP, and the
-# Cp that the trim compensates, in units of an LSB MIM.
-proc ::gledac::extraction::measure {data side sizes trim} {
+# Cp that the trim compensates, in units of an LSB MIM. slots is the
+# area in um2 of the gaps between the Metal5 islands of the side's LTOP
+# sheet under its TopMetal1 with Metal4 under them (SLOT_UM2 of
+# rules/array.py): the extraction takes each as a plate of TopMetal1
+# over Metal4, which the slot, 0.24 um wide in Metal5 0.49 um thick,
+# blocks (doc/slot_field.py), so Cp leaves that plate out; cp_extracted
+# keeps it.
+proc ::gledac::extraction::measure {data side sizes trim slots} {
     variable load
+    variable slot_overlap
     dict with sizes {}
     set top TOP$side
     set ltop LTOP$side
@@ -181,7 +193,15 @@ proc ::gledac::extraction::measure {data side sizes trim} {
     set cp_vcm [expr {$vcm / $unit_lsb - $vcm_mims}]
     set cp_bridge [expr {-($k - 1) * ($bridge_units - $bridge_mims)}]
     set cp_ratio [expr {-$k * $bridge_units * ($unit_lsb / $unit_msb - 1.0)}]
-    set cp [expr {$cp_load + $cp_static + $cp_vcm + $cp_bridge + $cp_ratio}]
+    if {![string is double -strict $slots] || $slots < 0} {
+        ::gledac::fail "the slot area of LTOP$side must be a number of um2 from 0, got \"$slots\""
+    }
+    set cp_slot [expr {-$slots * $slot_overlap / $unit_lsb}]
+    if {$cp_static + $cp_slot < 0} {
+        ::gledac::fail "the slots of LTOP$side ([format %.2f [expr {-$cp_slot}]] units) exceed its extracted capacitance to static nets ([format %.2f $cp_static] units)"
+    }
+    set cp_extracted [expr {$cp_load + $cp_static + $cp_vcm + $cp_bridge + $cp_ratio}]
+    set cp [expr {$cp_extracted + $cp_slot}]
 
     # direct coupling of each LSB capacitor to TOP, the worst of them
     set worst ""
@@ -195,7 +215,8 @@ proc ::gledac::extraction::measure {data side sizes trim} {
     dict create capacitors $capacitors unit_msb $unit_msb unit_lsb $unit_lsb \
         difference $difference worst $worst bridge_mims $bridge_mims vcm_mims $vcm_mims \
         bridge_units $bridge_units cp $cp cp_load $cp_load cp_static $cp_static \
-        cp_vcm $cp_vcm cp_bridge $cp_bridge cp_ratio $cp_ratio lsb_mims $lsb_mims
+        cp_vcm $cp_vcm cp_bridge $cp_bridge cp_ratio $cp_ratio cp_slot $cp_slot \
+        cp_extracted $cp_extracted lsb_mims $lsb_mims
 }
 
 # whether the per-MIM capacitance agrees and the couplings stay low

@@ -45,7 +45,7 @@ highest and the lowest node over every input of the full scale, found
 on intervals of the input rather than on a sweep. With -cx auto, px is
 the smallest that keeps both LSB nodes within the limits, raised until
 Cs is a whole number of bridge units.}
-    dict set usage build {usage: gledac build ?-p {p_1 ... p_M} -msb m-1 -k 4? ?-r R? ?-out DIR? ?-trim FILE? ?-extracted FILE?
+    dict set usage build {usage: gledac build ?-p {p_1 ... p_M} -msb m-1 -k 4? ?-r R? ?-out DIR? ?-trim FILE? ?-extracted FILE -slots FILE?
 
   -p -msb -k  the split array as for gledac split; -msb and -k must be
             given with -p (default cdac12, -msb 3 -k 4); the bridge
@@ -56,6 +56,8 @@ Cs is a whole number of bridge units.}
             C0 + Cx removed or restored on the designated Cx sites
   -extracted  flat netlist extracted from the array drawn with -trim;
             build then measures it and writes DIR/cdac12.trim
+  -slots    report of rules/array.py on the same array, for the area
+            of the Metal5 gaps under each LTOP sheet (SLOT_UM2)
 
 Plans the differential array: the LTOP sheet of each side with its
 bridge block and Cx ring, Cx from the larger of the excursion bound
@@ -69,7 +71,9 @@ With -extracted it prints the capacitance per MIM of the MSB and the
 LSB array of each side (to agree within 0.1 percent), the direct
 coupling of each LSB capacitor to TOP (below 0.05 unit), and Cp of
 LTOP with the external load of 10 fF, and writes the trim for that Cp
-as split -cp computes it.}
+as split -cp computes it. Cp leaves out the plate that the extraction
+books from TopMetal1 through the gaps of Metal5 to Metal4, which the
+gaps block (CP_SLOT); CP_EXTRACTED keeps it.}
     dict set usage sar {usage: gledac sar -n N -m M -p {p_1 ... p_M} ?-analog {a_2 ... a_M}? ?-offset {o_1 ... o_M}? ?-noise rms? ?-seed S? ?-points P?
 
   -n -m -p  the array as for gledac weights
@@ -414,7 +418,7 @@ proc ::gledac::command::split {arguments} {
 
 proc ::gledac::command::build {arguments} {
     variable ::gledac::cdac12
-    lassign [::gledac::options $arguments {} [list -p $cdac12 -msb 3 -k 4 -r 1.32 -out build] {-trim -extracted}] values given
+    lassign [::gledac::options $arguments {} [list -p $cdac12 -msb 3 -k 4 -r 1.32 -out build] {-trim -extracted -slots}] values given
     ::gledac::split_given $given
     set R [::gledac::real -r [dict get $values -r] "a reference in volts" {> 0} {<= 3.6}]
     set out [dict get $values -out]
@@ -424,7 +428,11 @@ proc ::gledac::command::build {arguments} {
     } elseif {[dict exists $values -extracted]} {
         ::gledac::fail "option -extracted needs -trim, the trim view that the extracted array was built with"
     }
+    if {[dict exists $values -extracted] != [dict exists $values -slots]} {
+        ::gledac::fail "options -extracted and -slots go together: the extracted array and the report of rules/array.py on it"
+    }
     if {[dict exists $values -extracted]} {
+        set slot_areas [::gledac::build::read_slots [dict get $values -slots]]
         set data [::gledac::extraction::read [dict get $values -extracted]]
     }
     set plan [::gledac::build::plan [dict get $values -p] [dict get $values -msb] [dict get $values -k] $R $trim]
@@ -468,7 +476,7 @@ proc ::gledac::command::build {arguments} {
     ::gledac::build::write [file join $out spice cdac12.spice] [::gledac::build::netlist $plan $command]
     ::gledac::build::write [file join $out cdac12 tile.tcl] [::gledac::build::script $plan $layout $command]
     if {[dict exists $values -extracted]} {
-        ::gledac::build::report_extraction $data $plan $trim $out
+        ::gledac::build::report_extraction $data $plan $trim $out $slot_areas
     }
 }
 

@@ -8,5 +8,6 @@ package ifneeded gledac 0.1 [list apply {{dir} {
     source [file join $dir floorplan.tcl]
     source [file join $dir extraction.tcl]
     source [file join $dir sar.tcl]
+    source [file join $dir steps.tcl]
     source [file join $dir check.tcl]
 }} $dir]

@@ -1,0 +1,180 @@
+The steps bench
+===============
+
+The steps bench answers the accuracy rows of ``cdac12``: the largest
+DNL and INL at 12 bits and the missing codes. It samples zero
+differential input with every bottom plate at VCM, moves the bottom
+plates of each capacitor C2 to C15 alone from VCM to its decision and
+back, and measures the differential step at TOP. The steps become the
+analog weights of the behavioural SAR loop (doc/sar.rst), which gives
+DNL and INL by code density with an endpoint fit.
+
+Netlist
+-------
+
+signoff runs ``tclsh benches/steps.tcl`` once for each corner and
+mismatch sample with the netlist of ``cdac12`` that it extracted with
+rc. The command keeps the capacitors of that netlist with a plate on
+TOPP, TOPN, LTOPP or LTOPN (``gledac::steps::reduce``): every cap_cmim
+stays a kit device, so the kit's corners and mismatch act on each one;
+the resistors are collapsed, so each net is one node; the transistors
+of the switches are dropped; and any net that is neither floating nor a
+port of the bench is static and goes to VSS. Parallel wiring
+capacitors between two nets are summed. From the extraction of the
+array it keeps 8,190 of 8,526 cap_cmim and 45 summed capacitors, and
+drops 94,738 resistors and 4,856 transistors. It then runs
+benches/steps.sp on that subcircuit in the run folder with one ngspice
+thread and ``option klu``.
+
+The deck drives the bottom plates as the switch cells do for D = 1
+(VSS on side P, REF on side N) and S with them; REF follows the supply
+and VCM is half of it. Bench switches hold TOP and LTOP of both sides
+at VCM until 3 ns. Each LTOP carries its external load of 10 fF, an
+sg13_lv NMOS of 5.9 um by 0.13 um with drain and source on LTOP and
+gate and bulk at VSS, which gives 10.04 fF at VCM at tt in an ac
+analysis (junction areas of 0.29 um per um of width); the 11 um of the
+plan gave 18.7 fF. Capacitor i moves at 5 (i - 1) ns and returns
+2.5 ns later; its step is the mean of the differential TOP before and
+after the move less its value during the move, in LSB of 2 vdd / 4096.
+The transient has at most 50 ps steps over 75 ns, about 1,700 points.
+
+The analog weights are the steps scaled so that they add up to p_2 to
+p_15: the converter's full scale is that of its own array. The gain of
+the array, the sum of the steps over that of the p_i, is printed
+beside them. The ramp of the SAR loop has 256 points per code, which
+resolves the width of a code to 0.004 LSB; DNL is also found from the
+transition levels by bisection (``dnl_levels``), as the design review
+asks where a code lies near 2 LSB wide.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - step_c02 .. step_c15
+     - step of each capacitor at TOP in LSB
+   * - gain
+     - sum of the steps over p_2 + ... + p_15
+   * - weight_err_max, weight_err_cap
+     - largest difference of an analog weight from its p_i in percent,
+       and its capacitor; row ``weights_vs_steps`` holds it within 2
+       percent
+   * - dnl_max, inl_max, missing_codes
+     - the rows of the specification
+   * - dnl_levels
+     - DNL from the transition levels
+   * - dnl_ok
+     - 1 where dnl_max is at most 1 LSB, for the mismatch row
+
+Checks of the bench
+-------------------
+
+Each figure below names its run.
+
+The capacitors alone against the whole netlist: ``tclsh
+benches/steps.tcl -whole`` runs benches/steps_whole.sp on the whole
+extracted netlist, switches and resistances included, with 20 ns for
+each capacitor so that its plates settle back at VCM. On the
+extraction of ``make measure`` at commit 94bbd17 (trim 0), at tt, the
+two give the same steps within 0.17 percent (C15, 0.0014 LSB); the
+largest difference in LSB is 0.17 on C3 (430.78 against 430.61). The
+SAR loop reads INL 7.88 and 7.81 LSB from them. The whole netlist took
+5 min 6 s on one core; a run of the bench on the capacitors alone takes
+9.7 s on one core, the reduction, the transient and the SAR loop with
+256 points per code included.
+
+The schematic against a hand calculation: tests/steps.test runs the
+bench on the schematic netlist at tt (gledac build's netlist with the
+capacitor cells, the kit's typical cap_cmim of 2.16775 fF, and the
+committed trim of -14 units). The charge balance of the two floating
+nodes of one side, with 1,663 units on TOP, 1,814.6 on LTOP (the load
+counted as 4.63 units) and Cs = 608, gives 843.0163 LSB for C2 and
+0.97050 LSB for C15; the bench gives 843.0161 and 0.9705, and the test
+holds them within 5e-4. The claimed weights hold within 0.32 percent
+there (C15). The schematic reads DNL 1.00 and INL 2.11 LSB: it has none
+of the layout's Cp, which the trim takes out of Cx. C13 and C14 swapped
+give 100.6 percent on C14, and C9 drawn twice its size 94.2 percent on
+C9, both past the limit of 2 percent.
+
+The bench on the extraction of ``make measure`` with the trim of -14
+units, at tt (``benches/steps.tcl`` with signoff's tt header, by hand):
+weight_err_max 0.79 percent, dnl_max 0.988 LSB, inl_max 5.20 LSB, no
+missing code. signoff's extraction books 22.93 units of Cp through the
+gaps of Metal5 that the trim leaves out (doc/array.rst); the same
+reduced netlist with that plate taken off LTOP to VSS (54.85 fF a side)
+gives weight_err_max 0.09 percent, dnl_max 0.973 LSB and inl_max 1.03
+LSB. DNL stays near 1 LSB in both: the MSB capacitors differ in their
+capacitance per MIM (2.3884 fF for C2 against 2.3919 fF for C3), and
+0.15 percent of C3 is 0.73 LSB.
+
+Results
+-------
+
+``signoff run signoff/cdac12.toml`` on the revision that holds this
+document (signoff 1.6c, 2026-12-25), on signoff's netlist, which keeps
+the plate through the slots and lacks the fringe under the nofill
+layers (signoff/pending, gledac:tool:*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dnl_max
+     - inl_max
+     - missing_codes
+     - weight_err_max
+   * - tt
+     - 1.0 LSB
+     - 4.44 LSB
+     - 2
+     - 0.68 percent
+   * - ss_cold
+     - 1.0 LSB
+     - 3.88 LSB
+     - 2
+     - 0.59 percent
+   * - ff_hot
+     - 1.0 LSB
+     - 5.10 LSB
+     - 2
+     - 0.78 percent
+
+A missing code has a DNL of -1, so dnl_max reads 1.0 LSB and meets its
+limit while missing_codes fails. Of 20 mismatch samples at tt, 18 have
+dnl_max of at most 1 LSB (mc_dnl_yield 0.9, a stretch row). The same
+reduced netlist from ``make measure``'s extraction with the slot plate
+taken off LTOP gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dnl_max
+     - inl_max
+     - missing_codes
+     - weight_err_max
+   * - tt
+     - 0.973 LSB
+     - 1.03 LSB
+     - 0
+     - 0.09 percent
+   * - ss_cold
+     - 0.934 LSB
+     - 0.94 LSB
+     - 0
+     - 0.08 percent
+   * - ff_hot
+     - 1.0 LSB
+     - 1.23 LSB
+     - 2
+     - 0.11 percent
+
+The planted fault bridge_one_unit_short (one of the 152 bridge units
+of each side without its four MIMs, in netlist and layout) reads INL
+7.18 LSB at tt, 6.63 at ss_cold and 7.86 at ff_hot, and dnl_max 0.984,
+0.984 and 0.981 LSB: the DNL entry does not catch it, as the plan
+predicts, and the INL entry cannot yet, since inl_max fails without the
+fault too.
