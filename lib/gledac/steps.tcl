@@ -62,6 +62,18 @@ proc ::gledac::steps::inner {map prefix node} {
     return $prefix$node
 }
 
+# the nets of a capacitor's plates, or none where both are one net or
+# neither plate is floating
+proc ::gledac::steps::kept {resolved a b} {
+    variable floating
+    set a [dict get $resolved $a]
+    set b [dict get $resolved $b]
+    if {$a eq $b || ($a ni $floating && $b ni $floating)} {
+        return {}
+    }
+    list $a $b
+}
+
 # the net of an extracted node: its name before the first "__", which
 # starts the name of each piece of a net with resistance
 proc ::gledac::steps::net {node} {
@@ -273,24 +285,23 @@ proc ::gledac::steps::reduce {path M} {
     set seen [dict create]
     foreach mim $mims {
         lassign $mim plus minus parameters
-        set plus [dict get $resolved $plus]
-        set minus [dict get $resolved $minus]
-        if {$plus eq $minus || ($plus ni $floating && $minus ni $floating)} {
+        set plates [kept $resolved $plus $minus]
+        if {[llength $plates] == 0} {
             continue
         }
-        lappend kept_mims [list $plus $minus $parameters]
-        dict incr seen $plus
-        dict incr seen $minus
+        lappend kept_mims [list {*}$plates $parameters]
+        foreach plate $plates {
+            dict incr seen $plate
+        }
     }
     set couplings [dict create]
     foreach capacitor $capacitors {
         lassign $capacitor a b value
-        set a [dict get $resolved $a]
-        set b [dict get $resolved $b]
-        if {$a eq $b || ($a ni $floating && $b ni $floating)} {
+        set plates [kept $resolved $a $b]
+        if {[llength $plates] == 0} {
             continue
         }
-        set pair [lsort [list $a $b]]
+        set pair [lsort $plates]
         if {[dict exists $couplings $pair]} {
             dict set couplings $pair [expr {[dict get $couplings $pair] + $value}]
         } else {
