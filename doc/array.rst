@@ -155,9 +155,10 @@ Extraction and trim
 -------------------
 
 ``make measure`` extracts the array drawn with the committed trim
-(cells/cdac12.trim) with ``signoff extract`` and runs ``gledac build
--extracted``, which prints the figures below for each side and writes
-the trim that follows to build/cdac12.trim when Cp lies within the trim
+(cells/cdac12.trim) with ``signoff extract``, runs rules/array.py on it
+for the area of the slots (below), and runs ``gledac build -extracted
+-slots``, which prints the figures below for each side and writes the
+trim that follows to build/cdac12.trim when Cp lies within the trim
 range of 30 units. ``make trim`` fails where it does not. The
 extraction reads build/trim/cdac12.gds, which ``make`` writes beside
 the array without its nofill layers. Magic reads the nofill layers back

@@ -113,8 +113,8 @@ capacitance per MIM (2.3884 fF for C2 against 2.3919 fF for C3), and
 Results
 -------
 
-``signoff run signoff/cdac12.toml`` on the revision that holds this
-document (signoff 1.6c, 2026-12-25), on signoff's netlist, which keeps
+``signoff run signoff/cdac12.toml`` in the ``.ci/run`` of commit 2af1a60
+on a fresh clone (signoff 1.6c, 2026-12-25), on signoff's netlist, which keeps
 the plate through the slots and lacks the fringe under the nofill
 layers (signoff/pending, gledac:tool:*):
 
@@ -178,3 +178,7 @@ of each side without its four MIMs, in netlist and layout) reads INL
 0.984 and 0.981 LSB: the DNL entry does not catch it, as the plan
 predicts, and the INL entry cannot yet, since inl_max fails without the
 fault too.
+
+In that run the 23 runs of the steps bench (three corners and 20
+mismatch samples at tt) took 333 s of run time on two cores, within
+206 s from the first to the last, and the spec check as a whole 530 s.
