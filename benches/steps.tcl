@@ -16,7 +16,7 @@ proc steps_bench {root whole} {
     set p $::gledac::cdac12
     set M [llength $p]
     set N 12
-    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech ngspice osdi]
+    set kit [::gledac::kit libs.tech ngspice osdi]
     set models [lsort [glob -nocomplain -directory $kit *.osdi]]
     if {[llength $models] == 0} {
         ::gledac::fail "no compiled models (*.osdi) in $kit"

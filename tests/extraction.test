@@ -194,7 +194,7 @@ test extraction-4.6 {the slot areas are read from the report of rules/array.py; 
 # then for the variants of high and low capacitance (21.240, 17.378);
 # signoff's extraction sets no style, so Magic takes the default.
 test extraction-4.7 {the slot coefficient is the kit's Magic plate of TopMetal1 over Metal4 in the default variant} -body {
-    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+    set kit [::gledac::kit libs.tech magic ihp-sg13g2-extract.tech]
     set channel [open $kit]
     set text [read $channel]
     close $channel

@@ -153,7 +153,7 @@ proc bench {text} {
     set channel [open [file join $dir cells.spice] w]
     puts $channel $text
     close $channel
-    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech ngspice models]
+    set kit [::gledac::kit libs.tech ngspice models]
     set channel [open [file join $dir header.spice] w]
     puts $channel [join [list "* tt" ".lib $kit/cornerMOSlv.lib mos_tt" ".lib $kit/cornerCAP.lib cap_typ" \
         ".temp 27" ".param vdd=1.2"] \n]

@@ -132,6 +132,13 @@ proc ::gledac::fail {message} {
     throw {GLEDAC INPUT} $message
 }
 
+# a path inside the ihp-sg13g2 kit, under PDK_ROOT or /opt/pdk as the
+# Makefile takes it
+proc ::gledac::kit {args} {
+    set root [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    file join $root ihp-sg13g2 {*}$args
+}
+
 proc ::gledac::main {argv} {
     variable usage
 

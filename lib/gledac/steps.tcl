@@ -74,16 +74,6 @@ proc ::gledac::steps::kept {resolved a b} {
     list $a $b
 }
 
-# the net of an extracted node: its name before the first "__", which
-# starts the name of each piece of a net with resistance
-proc ::gledac::steps::net {node} {
-    set index [string first __ $node]
-    if {$index >= 0} {
-        set node [string range $node 0 [expr {$index - 1}]]
-    }
-    string toupper $node
-}
-
 # Reads a netlist of cdac12, flat as signoff extracts it or with
 # subcircuits as gledac build writes it, and keeps what decides the
 # steps: every capacitor with a plate on a floating node. Resistors are
@@ -252,7 +242,7 @@ proc ::gledac::steps::reduce {path M} {
         if {$node ne $group} {
             set parent($node) $group
         }
-        set name [net $node]
+        set name [::gledac::extraction::net $node]
         if {$name ni $named} {
             continue
         }
@@ -275,7 +265,7 @@ proc ::gledac::steps::reduce {path M} {
             if {[dict exists $names $group]} {
                 dict set resolved $node [dict get $names $group]
             } else {
-                set name [net $node]
+                set name [::gledac::extraction::net $node]
                 dict set resolved $node [expr {$name in $named ? $name : "VSS"}]
             }
         }
