@@ -22,10 +22,9 @@ build/cdac12/tile.tcl build/spice/cdac12.spice &: $(ARRAY_SOURCES) cells/cdac12.
 
 build/gds/cdac12.gds build/lef/cdac12.lef &: build/cdac12/tile.tcl cells/tile.tcl cells/draw.tcl cells/capcells.tcl cells/switch.tcl | kit
 	@mkdir -p build/log
-	rm -f build/gds/cdac12.gds build/lef/cdac12.lef build/trim/cdac12.gds
-	CELL=cdac12 $(MAGIC) cells/draw.tcl > build/log/cdac12.log 2>&1 < /dev/null || { tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp build/trim/cdac12.gds.tmp; exit 1; }
-	@test -s build/gds/cdac12.gds.tmp && test -s build/lef/cdac12.lef.tmp && test -s build/trim/cdac12.gds.tmp || { echo "no GDS or LEF written for cdac12"; tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp build/trim/cdac12.gds.tmp; exit 1; }
-	mv build/trim/cdac12.gds.tmp build/trim/cdac12.gds
+	rm -f build/gds/cdac12.gds build/lef/cdac12.lef
+	CELL=cdac12 $(MAGIC) cells/draw.tcl > build/log/cdac12.log 2>&1 < /dev/null || { tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp; exit 1; }
+	@test -s build/gds/cdac12.gds.tmp && test -s build/lef/cdac12.lef.tmp || { echo "no GDS or LEF written for cdac12"; tail -40 build/log/cdac12.log; rm -f build/gds/cdac12.gds.tmp build/lef/cdac12.lef.tmp; exit 1; }
 	mv build/lef/cdac12.lef.tmp build/lef/cdac12.lef
 	mv build/gds/cdac12.gds.tmp build/gds/cdac12.gds
 
@@ -42,19 +41,17 @@ build/gds/%.gds: cells/capcells.tcl cells/switch.tcl cells/draw.tcl | kit
 	CELL=$* $(MAGIC) cells/draw.tcl > build/log/$*.log 2>&1 < /dev/null || { cat build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/log/$*.log; exit 1; }
 
-# The extraction of the array drawn with the committed trim, without
-# its nofill layers (see cells/tile.tcl): the capacitance per MIM, the
-# couplings to TOP and Cp of LTOP, and the trim that follows, in
-# build/cdac12.trim when Cp is within the trim range. make trim fails
-# where it is not.
+# The extraction of the array drawn with the committed trim: the
+# capacitance per MIM, its spread over the MSB capacitors, the couplings
+# to TOP and Cp of LTOP, and the trim that follows, in build/cdac12.trim
+# when Cp is within the trim range. make trim fails where it is not.
 measure: build/cdac12/trim.txt
 
 trim: build/cdac12/trim.txt
 	@test -s build/cdac12.trim || { echo "make: no trim in build/cdac12.trim, see build/cdac12/trim.txt"; exit 1; }
 
 # the report of the array's own rule checks, for the area of the Metal5
-# gaps under each LTOP sheet (SLOT_UM2); build/gds and build/trim hold
-# the same Metal4, Metal5 and TopMetal1
+# gaps under each LTOP sheet (SLOT_UM2)
 build/cdac12/array.txt: build/gds/cdac12.gds build/lef/cdac12.lef rules/array.py rules/gds.py
 	rm -f $@
 	klayout -b -r rules/array.py -rd gds=build/gds/cdac12.gds -rd lef=build/lef/cdac12.lef -rd report=$@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
@@ -62,7 +59,7 @@ build/cdac12/array.txt: build/gds/cdac12.gds build/lef/cdac12.lef rules/array.py
 
 build/cdac12/trim.txt: build/gds/cdac12.gds build/spice/cdac12.spice build/cdac12/array.txt
 	rm -f build/extracted/cdac12.spice build/cdac12.trim
-	signoff extract -D array=trim signoff/cdac12.toml cdac12
+	signoff extract signoff/cdac12.toml cdac12
 	bin/gledac build -trim cells/cdac12.trim -extracted build/extracted/cdac12.spice -slots build/cdac12/array.txt > build/cdac12/trim.txt.tmp || { cat build/cdac12/trim.txt.tmp; rm -f build/cdac12/trim.txt.tmp; exit 1; }
 	@mv build/cdac12/trim.txt.tmp build/cdac12/trim.txt
 	@sed -n '/^UNIT_MSB_FF_P/,$$p' build/cdac12/trim.txt

@@ -2,7 +2,8 @@ namespace eval gledac::tile {
     namespace export begin switch_cell rects instance ports keepout finish
 }
 
-# the kit locks its obstruction types, which give the nofill layers
+# the kit locks its obstruction types; obsm7 gives the LEF its
+# TopMetal2 obstruction
 proc gledac::tile::begin {} {
     drc off
     tech unlock *
@@ -50,51 +51,42 @@ proc gledac::tile::ports {labels} {
     }
 }
 
-# The kit's nofill layers from Metal1 to TopMetal2 over each array, in
-# a cell of their own so that no metal of the array cuts them. TopMetal2
-# is also painted in the top cell, where no metal cuts it, so that the
-# LEF carries it as an obstruction.
-proc gledac::tile::keepout {name boxes} {
-    set top [cellname list self]
-    load $name -silent
+# The kit's NoMetFiller marker (160/0, Magic's fillblock on its comment
+# plane) over each array: the kit's fill scripts leave Metal1 to
+# TopMetal2 empty under it, and Magic extracts the metal under it as
+# drawn. The kit's per-layer nofill layers (datatype 23) are not drawn,
+# because Magic reads them back as obstructions on the metal planes and
+# then drops the fringe and sidewall capacitance beside them.
+proc gledac::tile::keepout {boxes} {
+    variable keepout
+    set keepout $boxes
     foreach bounds $boxes {
         lassign $bounds x0 y0 x1 y1
         box values ${x0}um ${y0}um ${x1}um ${y1}um
-        foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
-            paint $layer
-        }
+        paint fillblock
     }
-    cd build/mag
-    save $name
-    cd ../..
-    load $top
-    foreach bounds $boxes {
-        lassign $bounds x0 y0 x1 y1
-        box values ${x0}um ${y0}um ${x1}um ${y1}um
-        paint obsm7
-    }
-    getcell $name child 0 0 parent 0 0
-    identify keepout
-    select clear
 }
 
-# The array is also written without its nofill layers for the
-# extraction of the trim: Magic reads them back as obstructions on the
-# metal planes and then drops the fringe and sidewall capacitance under
-# them, while on the wafer they draw nothing.
+# The TopMetal2 obstruction over the arrays is painted for the LEF
+# alone, after the GDS is written: Magic writes obsm7 to the GDS as the
+# TopMetal2 nofill layer.
 proc gledac::tile::finish {name} {
+    variable keepout
     select top cell
     expand
     gds write build/gds/$name.gds.tmp
     cd build/mag
     save $name
     cd ../..
+    foreach bounds $keepout {
+        lassign $bounds x0 y0 x1 y1
+        box values ${x0}um ${y0}um ${x1}um ${y1}um
+        paint obsm7
+    }
     lef write build/lef/$name.lef.tmp -hide
-    select cell keepout
-    delete
-    select top cell
-    erase obsm7
-    select clear
-    file mkdir build/trim
-    gds write build/trim/$name.gds.tmp
+    foreach bounds $keepout {
+        lassign $bounds x0 y0 x1 y1
+        box values ${x0}um ${y0}um ${x1}um ${y1}um
+        erase obsm7
+    }
 }

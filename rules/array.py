@@ -29,15 +29,13 @@ stack = [
 # labels name the nets from the drawing and the text purposes
 label_datatypes = (0, 25)
 
-nofill = [
-    ("Metal1", (8, 23)),
-    ("Metal2", (10, 23)),
-    ("Metal3", (30, 23)),
-    ("Metal4", (50, 23)),
-    ("Metal5", (67, 23)),
-    ("TopMetal1", (126, 23)),
-    ("TopMetal2", (134, 23)),
-]
+# the kit's NoMetFiller marker keeps metal fill off the arrays; its
+# per-layer nofill layers (datatype 23) must not be drawn, because
+# Magic reads them back as obstructions and drops the capacitance
+# beside them
+marker = (160, 0)
+nofill_datatype = 23
+layer_names = {1: "Activ", 5: "GatPoly", 8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1", 134: "TopMetal2"}
 
 # site of cells/capcells.tcl and the floorplan's distance of VSS
 # TopMetal1 from an LTOP sheet, in um
@@ -488,12 +486,40 @@ class Checker:
             for polygon in sorted(rest.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
                 self.violation(check, "%s leaves %s um2 of %s uncovered" % (what, self.area(polygon.area()), array.name), polygon.bbox())
 
-    # nofill: the kit's nofill layers over every array
+    # nofill: the NoMetFiller marker over every array and every MIM,
+    # and no nofill layer anywhere. An uncovered MIM is reported only
+    # outside the boxes of the arrays, whose own lines hold the rest.
     def check_nofill(self):
-        for name, (gds_layer, datatype) in nofill:
-            index = self.layout.find_layer(gds_layer, datatype)
-            cover = pya.Region() if index is None else pya.Region(self.cell.begin_shapes_rec(index))
-            self.uncovered("nofill", cover, "%s nofill (%d/%d)" % (name, gds_layer, datatype))
+        index = self.layout.find_layer(*marker)
+        cover = pya.Region() if index is None else pya.Region(self.cell.begin_shapes_rec(index))
+        what = "NoMetFiller (%d/%d)" % marker
+        self.uncovered("nofill", cover, what)
+
+        arrays = pya.Region()
+        for array in self.arrays:
+            arrays.insert(array.box)
+        found = []
+        for net in self.nets:
+            rest = net.regions["MIM"] - cover - arrays
+            rest.merge()
+            for polygon in rest.each():
+                found.append((polygon.bbox(), "%s leaves %s um2 of a MIM on %s uncovered" % (what, self.area(polygon.area()), net.name)))
+        for box, text in sorted(found, key=lambda item: (item[0].left, item[0].bottom)):
+            self.violation("nofill", text, box)
+
+        for index in sorted(self.layout.layer_indexes(), key=lambda i: self.layout.get_info(i).layer):
+            info = self.layout.get_info(index)
+            if info.datatype != nofill_datatype:
+                continue
+            extent = pya.Box()
+            shapes = self.cell.begin_shapes_rec(index)
+            while not shapes.at_end():
+                extent += shapes.shape().bbox().transformed(shapes.trans())
+                shapes.next()
+            if not extent.empty():
+                name = layer_names.get(info.layer, "layer %d" % info.layer)
+                self.violation("nofill", "%s nofill (%d/%d) drawn, and Magic reads it as an obstruction" % (
+                    name, info.layer, info.datatype), extent)
 
     # lef_obs: the macro's TopMetal2 obstruction over every array
     def check_lef(self, boxes):

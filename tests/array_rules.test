@@ -181,7 +181,7 @@ test array_rules-1.2 {the real array: a ring of 168 dummies round each MSB block
 test array_rules-1.3 {the real array: the second measurement of the shield finds the same gap area and none of it uncovered} -body {
     lassign [second real] islands gaps uncovered
     list $islands $gaps [dict get $real figures SHIELD_GAPS_UM2] $uncovered
-} -result {8562 10227.0232 10227.0232 0.00000}
+} -result {8586 10254.2344 10254.2344 0.00000}
 
 test array_rules-1.3a {the real array: the slots of each LTOP sheet, gaps under its TopMetal1 over Metal4, agree with the second measurement} -body {
     lassign [second real] islands gaps uncovered slot_p slot_n
@@ -196,7 +196,7 @@ test array_rules-1.4 {a copy of the real array without one dummy MIM and with Me
 # small arrays of both sides, drawn like the real one
 set limits [case limits]
 
-test array_rules-2.1 {every check at its limit passes: VSS TopMetal1 4.9 um from the sheets, frames of 0.12 um under a gap, a line ending at the island of another net, nofill and OBS ending at the islands} -body {
+test array_rules-2.1 {every check at its limit passes: VSS TopMetal1 4.9 um from the sheets, frames of 0.12 um under a gap, a line ending at the island of another net, the NoMetFiller marker ending at the islands and at a spare MIM, the OBS ending at the islands} -body {
     outcome $limits
 } -result {0 0 {} {} {}}
 
@@ -254,10 +254,10 @@ test array_rules-6.2 {keepout_tm1: the least distance is 5 um on both sides, fro
     list {*}[outcome $run] [figures $run KEEPOUT_TM1_LTOPP_UM KEEPOUT_TM1_LTOPN_UM]
 } -result {0 0 {} {} {} {5 5}}
 
-test array_rules-7.1 {nofill: the Metal3 nofill stopping 0.005 um short of the islands of a sheet fails; with report set, stdout stays empty and the report ends with VIOLATIONS = 1} -setup {
+test array_rules-7.1 {nofill: the NoMetFiller marker stopping 0.005 um short of the islands of a sheet fails; with report set, stdout stays empty and the report ends with VIOLATIONS = 1} -setup {
     set report [file join $cases report.txt]
 } -body {
-    lassign [execute klayout -b -r $script -rd gds=[gds nofill_0005] -rd lef=[lef nofill_0005] -rd report=$report] status output errors
+    lassign [execute klayout -b -r $script -rd gds=[gds marker_0005] -rd lef=[lef marker_0005] -rd report=$report] status output errors
     set channel [open $report]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
@@ -265,7 +265,19 @@ test array_rules-7.1 {nofill: the Metal3 nofill stopping 0.005 um short of the i
         [llength [lsearch -all -inline -not -regexp [lrange $lines 0 end-1] {^(violation: \S+ .*, box \S+ \S+ \S+ \S+ um|[A-Z][A-Z0-9_]* = \S.*)$}]]
 } -cleanup {
     file delete $report
-} -result {1 {} {} {{violation: nofill Metal3 nofill (30/23) leaves 0.08945 um2 of the LTOPP sheet uncovered, box 31.405 12.12 31.41 30.01 um}} {VIOLATIONS = 1} 0}
+} -result {1 {} {} {{violation: nofill NoMetFiller (160/0) leaves 0.08945 um2 of the LTOPP sheet uncovered, box 31.405 12.12 31.41 30.01 um}} {VIOLATIONS = 1} 0}
+
+test array_rules-7.2 {nofill: a spare MIM outside the arrays with the marker 0.005 um short of its right edge fails there} -body {
+    outcome [case marker_mim_0005]
+} -result {1 1 {{nofill {NoMetFiller (160/0) leaves 0.00575 um2 of a MIM on SPARE uncovered} {41.145 34 41.15 35.15}}} {} {}}
+
+test array_rules-7.3 {nofill: without the marker every array and the spare MIM are uncovered and fail} -body {
+    outcome [case no_marker]
+} -result {1 5 {{nofill {NoMetFiller (160/0) leaves 177.6889 um2 of the TOPP block and its ring uncovered} {36.55 12.12 49.88 25.45}} {nofill {NoMetFiller (160/0) leaves 366.3872 um2 of the LTOPP sheet uncovered} {10.93 12.12 31.41 30.01}} {nofill {NoMetFiller (160/0) leaves 177.6889 um2 of the TOPN block and its ring uncovered} {50.12 12.12 63.45 25.45}} {nofill {NoMetFiller (160/0) leaves 366.3872 um2 of the LTOPN sheet uncovered} {68.59 12.12 89.07 30.01}} {nofill {NoMetFiller (160/0) leaves 1.3225 um2 of a MIM on SPARE uncovered} {40 34 41.15 35.15}}} {} {}}
+
+test array_rules-7.4 {nofill: beside a correct marker, the Metal3 nofill over every array and the TopMetal2 nofill over one block, in a cell below the top, fail once each with the extent of their shapes} -body {
+    outcome [case nofill_drawn]
+} -result {1 2 {{nofill {Metal3 nofill (30/23) drawn, and Magic reads it as an obstruction} {10.81 12 89.19 30.13}} {nofill {TopMetal2 nofill (134/23) drawn, and Magic reads it as an obstruction} {36.43 12 50 27.07}}} {} {}}
 
 test array_rules-8.1 {lef_obs: an OBS stopping 0.005 um below the top islands of a block fails} -body {
     outcome [case obs_0005]

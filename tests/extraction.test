@@ -103,7 +103,7 @@ test extraction-2.1 {equal units agree} -body {
     set figures [measure_text [netlist $even]]
     list [format %.4f [dict get $figures unit_msb]] [format %.4f [dict get $figures unit_lsb]] \
         [format %.4f [dict get $figures difference]] [::gledac::extraction::verdicts $figures]
-} -result {2.3678 2.3678 0.0000 {1 1}}
+} -result {2.3678 2.3678 0.0000 {1 1 1}}
 
 test extraction-2.2 {an LSB unit 0.099% larger passes, 0.101% larger fails} -body {
     set result {}
@@ -132,6 +132,80 @@ test extraction-3.1 {the worst coupling is found in either order, and 0.0495 uni
     }
     set result
 } -result {C3 0.0505 0 C4 0.0505 0 C3 0.0495 1}
+
+# Three MSB capacitors on TOPP, C2 of 4 MIMs, C3 of 2 and C4 of 1, with
+# their parasitics per MIM in fF; C5 on LTOPP, the bridge and two VCM
+# MIMs as above
+set three [dict create M 5 m 4 k 4]
+proc msb_netlist {c2 c3 c4} {
+    set lines {"* made by tests/extraction.test" ".subckt cdac12 TOPP LTOPP VSS"}
+    set n 0
+    foreach {top bottom count} {TOPP BP2 4 TOPP BP3 2 TOPP BP4 1 LTOPP BP5 1 LTOPP TOPP 4 LTOPP VCM 2} {
+        for {set i 0} {$i < $count} {incr i} {
+            incr n
+            lappend lines "X$n ${top}__a$n ${bottom}__b$n cap_cmim l=1.15u w=1.15u"
+        }
+    }
+    foreach {bottom count value} [list BP2 4 $c2 BP3 2 $c3 BP4 1 $c4] {
+        lappend lines "Cw$bottom TOPP__p$bottom $bottom [format %.9f [expr {$count * $value}]]f"
+    }
+    lappend lines "CwBP5 LTOPP__p BP5 0.2f" ".ends"
+    join $lines \n
+}
+
+proc measure_three {text} {
+    global three
+    set path [makeFile $text extracted.spice]
+    try {
+        ::gledac::extraction::measure [::gledac::extraction::read $path] P $three 0 0
+    } finally {
+        removeFile extracted.spice
+    }
+}
+
+# C3 off by x of 2.4 fF per MIM against C2 and C4: the MSB unit is
+# 2.4 (1 + 2 x / 7) fF and the spread 100 x / (1 + 2 x / 7) percent
+test extraction-2.4 {a spread of C2 to C4 per MIM of 0.0099 percent passes, 0.0101 percent fails} -body {
+    set result {}
+    foreach x {0.000099 0.000101} {
+        set wiring [expr {2.4 - 2.16775}]
+        set figures [measure_three [msb_netlist $wiring [expr {2.4 * (1 + $x) - 2.16775}] $wiring]]
+        lappend result [format %.5f [dict get $figures spread]] [dict get $figures greatest] [dict get $figures least] \
+            [lindex [::gledac::extraction::verdicts $figures] 2]
+    }
+    set result
+} -result {0.00990 C3 C2 1 0.01010 C3 C2 0}
+
+# by hand: 0.02 fF over the MSB unit of (4 C2 + 2 C3 + C4) / 7 with
+# 2.16775 fF of MIM each, 2.412036, 2.403464 and 2.406321 fF
+test extraction-2.5 {the greatest and the least per MIM are picked from unequal values in both orders} -body {
+    set result {}
+    foreach {c2 c3 c4} {0.25 0.24 0.23 0.23 0.24 0.25 0.24 0.23 0.25} {
+        set figures [measure_three [msb_netlist $c2 $c3 $c4]]
+        lappend result [dict get $figures greatest] [dict get $figures least] [format %.3f [dict get $figures spread]]
+    }
+    set result
+} -result {C2 C4 0.829 C4 C2 0.832 C4 C3 0.831}
+
+test extraction-2.6 {an MSB capacitor without its MIMs in the extraction is an error, never a spread of zero} -body {
+    set text [string map {" BP3__b5 " " BP9__b5 " " BP3__b6 " " BP9__b6 "} [msb_netlist 0.2 0.2 0.2]]
+    measure_three $text
+} -returnCodes error -result {the extracted netlist has no MIM from TOPP to BP3}
+
+# The spread limit against the SAR model (case 30 of the design review):
+# C2 off by the whole spread from C3 and C4, which gives the largest
+# DNL of the patterns tried, with 256 points per code
+test extraction-2.7 {the SAR model reads DNL and INL of about 0.09 LSB at a spread of 0.01 percent and 0.18 LSB at 0.02 percent} -body {
+    set p {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1}
+    set result {}
+    foreach spread {0.0001 0.0002} {
+        set analog [lrange $p 1 end]
+        lset analog 0 [expr {872 * (1 - $spread)}]
+        set figures [::gledac::steps::figures 12 [::gledac::steps::weights $analog $p] $p]
+        lappend result [format %.3f [dict get $figures dnl_max]] [format %.3f [dict get $figures inl_max]]
+    }
+    set result
+} -result {0.086 0.086 0.176 0.176}
 
 # Cp by hand, in LSB units of 2.36775 fF: 10 fF of load is 4.2234
 # units and 4.7355 fF to VSS 2 units. The two VCM MIMs carry no
@@ -252,23 +326,39 @@ test extraction-5.3 {the trim removes MIMs from the netlist and keeps every site
         [dict size [dict get $trimmed sheet sites]]
 } -result {264 2448}
 
-# The array as extracted by make trim: the capacitance per MIM against
-# the kit's area and edge terms (2.168 fF) plus the top-to-bottom
-# wiring of a unit inside a sheet, 0.236 fF in the extraction of
-# cdac_abut (doc/cells.rst), so 2.404 fF. make test makes the trim
-# before the tests; without the extraction this test fails.
-test extraction-6.1 {the extracted capacitance per MIM of both arrays against the hand value of 2.404 fF, within 2 percent} -body {
+# The array as extracted by make measure: the capacitance per MIM
+# against the kit's area and edge terms (2.168 fF) plus the
+# top-to-bottom wiring of a unit inside a sheet, 0.236 fF in the
+# extraction of cdac_abut (doc/cells.rst), so 2.404 fF; for both
+# arrays and for C2, C3 and C4 alone. make test measures before the
+# tests; without the extraction this test fails.
+test extraction-6.1 {the extracted capacitance per MIM of both arrays and of C2 to C4 against the hand value of 2.404 fF, within 2 percent} -body {
     set data [::gledac::extraction::read [file join $root build extracted cdac12.spice]]
     set trim [::gledac::build::read_trim [file join $root cells cdac12.trim]]
     set sizes [dict get [::gledac::build::plan {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1} 3 4 1.32 $trim] sizes]
     set result {}
     foreach side {P N} {
         set figures [::gledac::extraction::measure $data $side $sizes $trim 0]
-        foreach name {unit_msb unit_lsb} {
-            lappend result [expr {abs([dict get $figures $name] / 2.404 - 1.0) < 0.02}]
+        set values [list [dict get $figures unit_msb] [dict get $figures unit_lsb]]
+        foreach name {C2 C3 C4} {
+            lappend values [dict get $figures capacitors $name per_mim]
+        }
+        foreach value $values {
+            lappend result [expr {abs($value / 2.404 - 1.0) < 0.02}]
         }
     }
     set result
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# the same extraction: C2 to C4 agree per MIM within 0.01 percent on
+# each side
+test extraction-6.2 {the extracted spread of C2 to C4 per MIM is within 0.01 percent on both sides} -body {
+    set data [::gledac::extraction::read [file join $root build extracted cdac12.spice]]
+    set trim [::gledac::build::read_trim [file join $root cells cdac12.trim]]
+    set sizes [dict get [::gledac::build::plan {2048 872 501 288 165 95 54 31 18 10 6 3 2 1 1} 3 4 1.32 $trim] sizes]
+    lmap side {P N} {
+        lindex [::gledac::extraction::verdicts [::gledac::extraction::measure $data $side $sizes $trim 0]] 2
+    }
+} -result {1 1}
 
 cleanupTests

@@ -223,11 +223,11 @@ test steps-3.1b {the schematic netlist at tt has no missing code} -body {
 } -result 0
 
 test steps-3.2 {the steps of C2 and C15 agree with a hand calculation of the charge balance} -body {
-    # units of one MIM (2.16775 fF); on TOP: C2, C3, C4 and the two spares;
+    # units of one MIM (2.16775 fF); on TOP: C2, C3, C4 and the 14 spares;
     # on LTOP: C5 to C15, C0 and Cx with the committed trim, and the
     # 10.04 fF load; Cs between them
     set trim [::gledac::build::read_trim [file join $root cells cdac12.trim]]
-    set msb [expr {872 + 501 + 288 + 2}]
+    set msb [expr {872 + 501 + 288 + 14}]
     set lsb [expr {660 + 380 + 216 + 124 + 72 + 40 + 24 + 12 + 8 + 4 + 4 + 4 + 276 + $trim + 10.04 / 2.16775}]
     set cs 608.0
     set det [expr {($msb + $cs) * ($lsb + $cs) - $cs * $cs}]

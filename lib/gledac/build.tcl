@@ -11,36 +11,98 @@ namespace eval ::gledac::build {
     variable middle 2.59
 }
 
-# Sites of the MSB block of one side, in common centroid: each
-# capacitor's units lie point-symmetric about the block centre, two
-# taps of the top plate down to Metal3 sit at the middle of the outer
-# columns, and spare sites (top plate on TOP, Metal5 on VSS) fill what
-# is left. Each column holds at most two capacitors, one for each of
-# its bottom-plate lines. counts is a dict of capacitor name and units.
-# Returns a dict: width, height, sites (dict "c,r" -> name, where name
-# is a capacitor, tap or spare). target is the height wanted in sites.
+# Sites of the MSB block of one side, in common centroid: every site
+# has a site of the same capacitor at its mirror image through the
+# block centre. The two taps of the top plate stand at opposite corners
+# with spare sites (top plate on TOP, Metal5 on VSS) beside them, so
+# that no unit is a tap's neighbour, and the sides that face the dummy
+# ring are dealt to the capacitors in proportion to their units. Each
+# column holds at most two capacitors, one for each of its bottom-plate
+# lines. counts is a dict of capacitor name and units, target the
+# height wanted in sites. Returns a dict: width, height, sites (dict
+# "c,r" -> name, where name is a capacitor, tap or spare) and taps
+# {c r}, the one that the bridge joins first.
 proc ::gledac::build::msb_block {counts target} {
+    lassign [msb_shape $counts $target] width height
     set units [tcl::mathop::+ {*}[dict values $counts]]
-    set needed [expr {$units + 2}]
+    set spares [expr {$width * $height - $units - 2}]
+    set sites [corner_taps $width $height]
+    lassign [centre_column $sites $counts $width $height $spares] sites left
+    set pairs [expr {($spares - [count_of $sites spare]) / 2}]
+    set sites [deal_edges $sites $left $counts $width $height $pairs]
+
+    # upside down, so that the tap that the bridge joins stands at the
+    # upper left corner, beside the bridge block of the LTOP sheet
+    set flipped [dict create]
+    dict for {key name} $sites {
+        lassign [split $key ,] c r
+        dict set flipped $c,[expr {$height - 1 - $r}] $name
+    }
+    set block [dict create width $width height $height sites $flipped \
+        taps [list [list 0 [expr {$height - 1}]] [list [expr {$width - 1}] 0]]]
+    verify_block $block $counts
+    return $block
+}
+
+# Width and height of the block, both odd: few spare sites and a height
+# near the target. Each tap needs two spare neighbours.
+proc ::gledac::build::msb_shape {counts target} {
+    set units [tcl::mathop::+ {*}[dict values $counts]]
+    set needed [expr {$units + 6}]
     set best {}
-    for {set height 3} {$height * $height <= 4 * $needed} {incr height 2} {
+    for {set height 5} {$height * $height <= 4 * $needed} {incr height 2} {
         set width [expr {($needed + $height - 1) / $height}]
         if {$width % 2 == 0} {
             incr width
         }
-        if {$width < 3 || $width > 2 * $height || $height > 2 * $width} {
+        if {$width < 5 || $width > 2 * $height || $height > 2 * $width} {
             continue
         }
-        # few spare sites, and a height near that of the LTOP sheet
         set score [list [expr {$width * $height * (1.0 + 0.01 * abs($height - $target))}] [expr {abs($width - $height)}]]
         if {$best eq "" || [lindex $score 0] < [lindex $best 0 0] ||
             ([lindex $score 0] == [lindex $best 0 0] && [lindex $score 1] < [lindex $best 0 1])} {
             set best [list $score $width $height]
         }
     }
-    lassign $best -> width height
-    set spares [expr {$width * $height - $needed}]
+    if {$best eq ""} {
+        ::gledac::fail "no MSB block of at least 5 by 5 sites holds $units units"
+    }
+    lrange $best 1 2
+}
 
+proc ::gledac::build::count_of {sites name} {
+    llength [lsearch -all -exact [dict values $sites] $name]
+}
+
+# names by units, largest first, ties by name
+proc ::gledac::build::largest_first {counts} {
+    lsort -command [list apply {{counts a b} {
+        set d [expr {[dict get $counts $b] - [dict get $counts $a]}]
+        expr {$d != 0 ? $d : [string compare $a $b]}
+    }} $counts] [dict keys $counts]
+}
+
+# a site and its mirror image through the block centre
+proc ::gledac::build::put {sitesVar width height c r name} {
+    upvar 1 $sitesVar sites
+    dict set sites $c,$r $name
+    dict set sites [expr {$width - 1 - $c}],[expr {$height - 1 - $r}] $name
+}
+
+# taps at the lower left and upper right corners, each between two
+# spare sites and the dummy ring; msb_block turns the block upside down
+proc ::gledac::build::corner_taps {width height} {
+    set sites [dict create]
+    put sites $width $height 0 0 tap
+    put sites $width $height 1 0 spare
+    put sites $width $height 0 1 spare
+    return $sites
+}
+
+# Centre column: the capacitor of odd unit count (or the largest) from
+# the centre site outwards, one more capacitor at both ends. Returns the
+# sites and the units left of each capacitor, all even.
+proc ::gledac::build::centre_column {sites counts width height spares} {
     set odd {}
     dict for {name count} $counts {
         if {$count % 2} {
@@ -54,92 +116,248 @@ proc ::gledac::build::msb_block {counts target} {
         set words [lmap name $odd {expr {$name eq "spare" ? "the spare sites" : $name}}]
         ::gledac::fail "[join [lrange $words 0 end-1] {, }] and [lindex $words end] have odd counts; a common-centroid block can centre only one of them"
     }
-
     set cc [expr {($width - 1) / 2}]
     set cr [expr {($height - 1) / 2}]
-    set sites [dict create]
     set left $counts
-    dict set sites 0,$cr tap
-    dict set sites [expr {$width - 1}],$cr tap
-    for {set j 1} {$j <= $spares / 2} {incr j} {
-        dict set sites 0,[expr {$cr + $j}] spare
-        dict set sites [expr {$width - 1}],[expr {$cr - $j}] spare
+    set names [largest_first $counts]
+    set middle_name [expr {$spares % 2 ? "spare" : [llength $odd] ? [lindex $odd 0] : [lindex $names 0]}]
+    set available [expr {$middle_name eq "spare" ? 1 : [dict get $left $middle_name]}]
+    if {$available % 2 == 0} {
+        ::gledac::fail "no capacitor has an odd unit count for the centre site of the MSB block"
     }
-
-    # centre column: the odd capacitor (or the largest) in the middle,
-    # one more capacitor at both ends
-    set names [lsort -command [list apply {{counts a b} {
-        expr {[dict get $counts $b] - [dict get $counts $a]}
-    }} $counts] [dict keys $counts]]
-    if {$spares % 2} {
-        dict set sites $cc,$cr spare
-        set middle_name ""
-    } else {
-        set middle_name [expr {[llength $odd] ? [lindex $odd 0] : [lindex $names 0]}]
+    set reach [expr {min(($available - 1) / 2, $cr)}]
+    for {set r [expr {$cr - $reach}]} {$r <= $cr + $reach} {incr r} {
+        dict set sites $cc,$r $middle_name
     }
-    if {$middle_name ne ""} {
-        set available [dict get $left $middle_name]
-        if {$available % 2 == 0} {
-            # an even capacitor cannot take the centre site alone
-            ::gledac::fail "no capacitor has an odd unit count for the centre site of the MSB block"
-        }
-        set reach [expr {min(($available - 1) / 2, $cr)}]
-        for {set r [expr {$cr - $reach}]} {$r <= $cr + $reach} {incr r} {
-            dict set sites $cc,$r $middle_name
-        }
+    if {$middle_name ne "spare"} {
         dict incr left $middle_name [expr {-(2 * $reach + 1)}]
-        if {$reach < $cr} {
-            set ends [expr {$cr - $reach}]
-            set end_name ""
-            foreach name $names {
-                if {$name ne $middle_name && [dict get $left $name] >= 2 * $ends} {
-                    set end_name $name
-                    break
-                }
+    }
+    if {$reach < $cr} {
+        set ends [expr {$cr - $reach}]
+        set end_name ""
+        foreach name $names {
+            if {$name ne $middle_name && [dict get $left $name] >= 2 * $ends} {
+                set end_name $name
+                break
             }
-            if {$end_name eq ""} {
-                ::gledac::fail "no capacitor can fill the ends of the centre column of the MSB block"
-            }
-            for {set j 0} {$j < $ends} {incr j} {
-                dict set sites $cc,$j $end_name
-                dict set sites $cc,[expr {$height - 1 - $j}] $end_name
-            }
-            dict incr left $end_name [expr {-2 * $ends}]
+        }
+        if {$end_name eq ""} {
+            ::gledac::fail "no capacitor can fill the ends of the centre column of the MSB block"
+        }
+        for {set j 0} {$j < $ends} {incr j} {
+            put sites $width $height $cc $j $end_name
+        }
+        dict incr left $end_name [expr {-2 * $ends}]
+    }
+    list $sites $left
+}
+
+# Sides of each capacitor that face the dummy ring, a dict name ->
+# count; a corner site has two
+proc ::gledac::build::ring_sides {block} {
+    dict with block {}
+    set sides [dict create]
+    dict for {key name} $sites {
+        lassign [split $key ,] c r
+        set n [expr {($c == 0) + ($c == $width - 1) + ($r == 0) + ($r == $height - 1)}]
+        if {$n} {
+            dict incr sides $name $n
         }
     }
+    return $sides
+}
 
-    # Column pairs from the centre outwards; the left column is filled
-    # bottom to top and its mirror takes the same capacitors rotated.
-    # The fill is one stream of runs, each at least a column long, so
-    # no column holds more than two capacitors; runs of the capacitors
-    # alternate in proportion to their size.
-    set half [dict create]
-    set runs [dict create]
-    dict for {name count} $left {
-        set pairs [expr {$count / 2}]
-        dict set half $name $pairs
-        if {$pairs == 0} {
+# largest less least of the ring sides per unit of the capacitors
+proc ::gledac::build::side_spread {block counts} {
+    set sides [ring_sides $block]
+    set ratios [lmap name [dict keys $counts] {
+        expr {([dict exists $sides $name] ? [dict get $sides $name] : 0) / double([dict get $counts $name])}
+    }]
+    expr {[tcl::mathfunc::max {*}$ratios] - [tcl::mathfunc::min {*}$ratios]}
+}
+
+# The ring sides dealt in proportion to the units, for each count of
+# spare pairs low at the foot of column 0; the dealing with the least
+# spread of sides per unit is kept.
+proc ::gledac::build::deal_edges {sites left counts width height pairs} {
+    set best ""
+    for {set low 0} {$low <= $pairs && $low <= $height - 3} {incr low} {
+        set dealt [deal $sites $left $counts $width $height $pairs $low]
+        if {$dealt eq ""} {
             continue
         }
-        if {$pairs < $height} {
-            ::gledac::fail "$name has $pairs unit pairs outside the centre column, fewer than a column of $height sites"
+        set spread [side_spread [dict create width $width height $height sites $dealt] $counts]
+        if {$best eq "" || $spread < [lindex $best 0] - 1e-12} {
+            set best [list $spread $dealt]
         }
-        set n [expr {$pairs / $height}]
-        set lengths {}
-        for {set i 0} {$i < $n} {incr i} {
-            lappend lengths [expr {($pairs * ($i + 1)) / $n - ($pairs * $i) / $n}]
-        }
-        dict set runs $name $lengths
     }
+    if {$best eq ""} {
+        ::gledac::fail "the MSB block of $width by $height sites cannot deal its ring sides in proportion with at most two capacitors a column"
+    }
+    lindex $best 1
+}
+
+# Whole numbers of sides nearest to the shares, adding up to total,
+# with the least spread of sides per unit; floor or ceiling of each
+proc ::gledac::build::round_shares {shares counts total} {
+    set names [dict keys $shares]
+    set best ""
+    for {set bits 0} {$bits < (1 << [llength $names])} {incr bits} {
+        set sum 0
+        set choice [dict create]
+        set i 0
+        foreach name $names {
+            set value [expr {int(floor([dict get $shares $name])) + (($bits >> $i) & 1)}]
+            dict set choice $name $value
+            incr sum $value
+            incr i
+        }
+        if {$sum != $total} {
+            continue
+        }
+        set ratios [lmap name $names {expr {[dict get $choice $name] / double([dict get $counts $name])}}]
+        set spread [expr {[tcl::mathfunc::max {*}$ratios] - [tcl::mathfunc::min {*}$ratios]}]
+        if {$best eq "" || $spread < [lindex $best 0] - 1e-12} {
+            set best [list $spread $choice]
+        }
+    }
+    lindex $best 1
+}
+
+# One dealing of the left half, mirrored into the right: low spare pairs
+# at the foot of column 0 and the largest capacitor above them, or two
+# capacitors where its share is less than the column, so that every
+# site of the column faces the ring; the lower and upper sites of the
+# other columns for the rest of the sides; then the inner sites.
+# Returns the sites, or nothing where this dealing cannot be drawn.
+proc ::gledac::build::deal {sites left counts width height pairs low} {
+    set cc [expr {($width - 1) / 2}]
+    set h1 [expr {$height - 1}]
+    set names [largest_first $counts]
+    set largest [lindex $names 0]
+    set units [tcl::mathop::+ {*}[dict values $counts]]
+
+    # sides to deal, in halves: column 0 with its corner, the outer
+    # sites of the other columns, and the centre column's ends
+    set outer {}
+    for {set c 1} {$c < $cc} {incr c} {
+        set free {}
+        foreach r [list 0 $h1] {
+            if {![dict exists $sites $c,$r]} {
+                lappend free $r
+            }
+        }
+        lappend outer [list $c $free]
+    }
+    set column0 [expr {$h1 - 1 - $low}]
+    set total [expr {$column0 + 1 + [llength [concat {*}[lmap slot $outer {lindex $slot 1}]]] + 1}]
+    set shares [dict map {name count} $counts {expr {$total * $count / double($units)}}]
+    set need [round_shares $shares $counts $total]
+    if {$need eq ""} {
+        return ""
+    }
+    set centre [dict get $sites $cc,0]
+    if {$centre ne "spare"} {
+        dict incr need $centre -1
+    }
+
+    # column 0: the largest capacitor from the corner down as far as its
+    # share reaches, the capacitor that needs most below it
+    set second ""
+    for {set r $h1} {$r >= 2} {incr r -1} {
+        if {$r < 2 + $low} {
+            set name spare
+        } elseif {[dict get $need $largest] > 0} {
+            set name $largest
+        } else {
+            if {$second eq ""} {
+                set second [lindex [lsort -stride 2 -index 1 -integer -decreasing [dict filter $need script {name value} {
+                    expr {$name ne $largest}
+                }]] 0]
+            }
+            set name $second
+        }
+        put sites $width $height 0 $r $name
+        if {$name ne "spare"} {
+            dict incr need $name [expr {$r == $h1 ? -2 : -1}]
+            dict incr left $name -2
+        }
+    }
+    incr pairs [expr {-$low}]
+
+    # outer sites of the other columns
+    set assigned [outer_names $need $outer]
+    if {$assigned eq ""} {
+        return ""
+    }
+    foreach slot $outer names_here $assigned {
+        lassign $slot c free
+        foreach r $free name $names_here {
+            put sites $width $height $c $r $name
+            dict incr left $name -2
+        }
+    }
+    dict for {name value} $left {
+        if {$value < 0} {
+            return ""
+        }
+    }
+    fill_inner $sites $left $width $height $pairs $largest
+}
+
+# Names for the outer sites of the columns, from the sides each
+# capacitor still needs: a column with one free outer site takes a
+# capacitor with an odd need, the others a capacitor at both sites,
+# alternating across the half; odd needs left over share a column.
+# Returns a list of names for each column, or nothing.
+proc ::gledac::build::outer_names {need outer} {
+    dict for {name value} $need {
+        if {$value < 0} {
+            return ""
+        }
+    }
+    set singles {}
+    set doubles {}
+    set index 0
+    foreach slot $outer {
+        lassign $slot c free
+        if {[llength $free] == 1} {
+            lappend singles $index
+        } elseif {[llength $free] == 2} {
+            lappend doubles $index
+        }
+        incr index
+    }
+    set result [lrepeat [llength $outer] {}]
+    foreach index $singles {
+        set pick ""
+        foreach name [largest_first $need] {
+            if {[dict get $need $name] % 2 && [dict get $need $name] > 0} {
+                set pick $name
+                break
+            }
+        }
+        if {$pick eq ""} {
+            set pick [lindex [largest_first $need] 0]
+        }
+        if {[dict get $need $pick] <= 0} {
+            return ""
+        }
+        lset result $index [list $pick]
+        dict incr need $pick -1
+    }
+
+    # whole pairs alternate in proportion, then the odd ones mixed
+    set totals [dict map {name value} $need {expr {$value / 2}}]
+    set done [dict map {name value} $need {expr 0}]
     set stream {}
-    set done [dict map {name lengths} $runs {expr 0}]
     while {1} {
         set next ""
         set lowest 2.0
-        dict for {name lengths} $runs {
-            set taken [dict get $done $name]
-            if {$taken < [llength $lengths]} {
-                set share [expr {($taken + 0.5) / [llength $lengths]}]
+        foreach name [largest_first $totals] {
+            set count [dict get $totals $name]
+            if {[dict get $done $name] < $count} {
+                set share [expr {([dict get $done $name] + 0.5) / $count}]
                 if {$share < $lowest} {
                     set next $name
                     set lowest $share
@@ -149,28 +367,212 @@ proc ::gledac::build::msb_block {counts target} {
         if {$next eq ""} {
             break
         }
-        lappend stream {*}[lrepeat [lindex [dict get $runs $next] [dict get $done $next]] $next]
+        lappend stream [list $next $next]
         dict incr done $next
     }
-    set index 0
-    for {set c [expr {$cc - 1}]} {$c >= 0} {incr c -1} {
+    set odd [lmap name [largest_first $need] {expr {[dict get $need $name] % 2 ? $name : [continue]}}]
+    foreach {a b} $odd {
+        lappend stream [list $a $b]
+    }
+    if {[llength $stream] != [llength $doubles]} {
+        return ""
+    }
+    foreach index $doubles pair $stream {
+        lset result $index $pair
+    }
+    return $result
+}
+
+# Inner sites of the left half, mirrored: each column holds the
+# capacitors of its outer sites, and a column with one of them takes
+# the largest capacitor beside it. A capacitor's units are spread
+# evenly over its columns, the spare pairs over all columns, and each
+# column interleaves its capacitors along its height.
+proc ::gledac::build::fill_inner {sites left width height pairs largest} {
+    set cc [expr {($width - 1) / 2}]
+    set columns {}
+    for {set c 0} {$c < $cc} {incr c} {
+        set free {}
+        set held {}
         for {set r 0} {$r < $height} {incr r} {
-            if {[dict exists $sites $c,$r]} {
+            if {![dict exists $sites $c,$r]} {
+                lappend free $r
+            } elseif {[dict get $sites $c,$r] ni {tap spare} && [dict get $sites $c,$r] ni $held} {
+                lappend held [dict get $sites $c,$r]
+            }
+        }
+        if {[llength $free]} {
+            lappend columns [list $c $free $held]
+        }
+    }
+    set need [dict map {name value} $left {expr {$value / 2}}]
+    set amounts [lmap column $columns {dict create}]
+
+    # a column of two other capacitors is filled by them alone
+    set index 0
+    foreach column $columns {
+        lassign $column c free held
+        if {[llength $held] == 2 && $largest ni $held} {
+            lassign $held a b
+            set room [llength $free]
+            set take [expr {min([dict get $need $a], ($room + 1) / 2)}]
+            set rest [expr {$room - $take}]
+            if {[dict get $need $b] < $rest} {
+                return ""
+            }
+            lset amounts $index [dict create $a $take $b $rest]
+            dict incr need $a -$take
+            dict incr need $b -$rest
+        }
+        incr index
+    }
+
+    # each other capacitor over the columns that hold it beside the
+    # largest, and over columns of the largest alone where those are
+    # too few
+    set partnered {}
+    dict for {name value} $need {
+        if {$name eq $largest || $value == 0} {
+            continue
+        }
+        set mine {}
+        set room 0
+        set index 0
+        foreach column $columns {
+            lassign $column c free held
+            if {$held eq [list $name] || ([llength $held] == 2 && $name in $held && $largest in $held)} {
+                lappend mine $index
+                incr room [llength $free]
+            }
+            incr index
+        }
+        set index 0
+        foreach column $columns {
+            lassign $column c free held
+            if {$room >= $value} {
+                break
+            }
+            if {($held eq "" || $held eq [list $largest]) && $index ni $partnered && [dict size [lindex $amounts $index]] == 0} {
+                lappend mine $index
+                lappend partnered $index
+                incr room [llength $free]
+            }
+            incr index
+        }
+        if {$room < $value} {
+            return ""
+        }
+        # even shares, a column that is too short filled and the rest
+        # shared by the others
+        set order [lsort -command [list apply {{columns a b} {
+            expr {[llength [lindex $columns $a 1]] - [llength [lindex $columns $b 1]]}
+        }} $columns] $mine]
+        set rest $value
+        set count [llength $order]
+        foreach index $order {
+            set share [expr {min([llength [lindex $columns $index 1]], ($rest + $count - 1) / $count)}]
+            lset amounts $index [dict create $name $share]
+            incr rest -$share
+            incr count -1
+        }
+        dict set need $name 0
+    }
+
+    # spare pairs over the columns, the largest capacitor in the rest
+    set open {}
+    set index 0
+    foreach column $columns amount $amounts {
+        lassign $column c free held
+        set used [tcl::mathop::+ 0 {*}[dict values $amount]]
+        if {[llength $held] < 2 || $largest in $held} {
+            lappend open $index
+        } elseif {$used != [llength $free]} {
+            return ""
+        }
+        incr index
+    }
+    set n [llength $open]
+    set i 0
+    foreach index $open {
+        set amount [lindex $amounts $index]
+        set spare [expr {$n ? ($pairs * ($i + 1)) / $n - ($pairs * $i) / $n : 0}]
+        set rest [expr {[llength [lindex $columns $index 1]] - [tcl::mathop::+ 0 {*}[dict values $amount]] - $spare}]
+        if {$rest < 0} {
+            return ""
+        }
+        dict incr amount spare $spare
+        dict incr amount $largest $rest
+        dict incr need $largest -$rest
+        lset amounts $index $amount
+        incr i
+    }
+    if {[dict get $need $largest] != 0 || ($n == 0 && $pairs)} {
+        return ""
+    }
+
+    foreach column $columns amount $amounts {
+        lassign $column c free held
+        foreach r $free name [interleave $amount [llength $free]] {
+            put sites $width $height $c $r $name
+        }
+    }
+    return $sites
+}
+
+# The dealt block against its counts: every site filled, the units of
+# each capacitor, point symmetry and two capacitors a column at most
+proc ::gledac::build::verify_block {block counts} {
+    dict with block {}
+    set tally [dict create]
+    for {set c 0} {$c < $width} {incr c} {
+        set held {}
+        for {set r 0} {$r < $height} {incr r} {
+            if {![dict exists $sites $c,$r]} {
+                error "MSB block: site $c,$r is empty"
+            }
+            set name [dict get $sites $c,$r]
+            if {[dict get $sites [expr {$width - 1 - $c}],[expr {$height - 1 - $r}]] ne $name} {
+                error "MSB block: site $c,$r has no mirror image"
+            }
+            dict incr tally $name
+            if {$name ni {tap spare} && $name ni $held} {
+                lappend held $name
+            }
+        }
+        if {[llength $held] > 2} {
+            error "MSB block: column $c holds $held"
+        }
+    }
+    dict for {name count} $counts {
+        if {![dict exists $tally $name] || [dict get $tally $name] != $count} {
+            error "MSB block: $name has [expr {[dict exists $tally $name] ? [dict get $tally $name] : 0}] units, not $count"
+        }
+    }
+}
+
+# names of a dict name -> count spread evenly over count positions:
+# each position takes the name furthest behind its even share
+proc ::gledac::build::interleave {amount length} {
+    set placed [dict map {name count} $amount {expr 0}]
+    set result {}
+    for {set i 0} {$i < $length} {incr i} {
+        set pick ""
+        set most ""
+        foreach name [lsort [dict keys $amount]] {
+            set count [dict get $amount $name]
+            if {[dict get $placed $name] >= $count} {
                 continue
             }
-            set name [lindex $stream $index]
-            incr index
-            dict set sites $c,$r $name
-            dict set sites [expr {$width - 1 - $c}],[expr {$height - 1 - $r}] $name
-            dict incr half $name -1
+            set behind [expr {$count * ($i + 1.0) / $length - [dict get $placed $name]}]
+            if {$most eq "" || $behind > $most + 1e-12} {
+                set pick $name
+                set most $behind
+            }
         }
+        lappend result $pick
+        dict incr placed $pick
     }
-    dict for {name count} $half {
-        if {$count != 0} {
-            error "MSB block: $count unit pairs of $name left over"
-        }
-    }
-    dict create width $width height $height sites $sites
+    return $result
 }
 
 # Sites of the LTOP sheet of one side, width by height sites, with a
@@ -528,7 +930,7 @@ proc ::gledac::build::script {plan layout command} {
         lappend lines "    {$item}"
     }
     lappend lines "}"
-    lappend lines "gledac::tile::keepout cdac12_keepout {"
+    lappend lines "gledac::tile::keepout {"
     foreach box [dict get $layout keepout] {
         lappend lines "    {$box}"
     }
@@ -675,15 +1077,18 @@ proc ::gledac::build::report_extraction {data plan trim out slot_areas} {
     set cps {}
     foreach side {P N} {
         set figures [::gledac::extraction::measure $data $side $sizes $trim [dict get $slot_areas LTOP$side]]
-        lassign [::gledac::extraction::verdicts $figures] agree low
+        lassign [::gledac::extraction::verdicts $figures] agree low even
         dict with figures {}
-        ::gledac::print UNIT_MSB_FF_$side [format %.4f $unit_msb]
-        ::gledac::print UNIT_LSB_FF_$side [format %.4f $unit_lsb]
+        ::gledac::print UNIT_MSB_FF_$side [format %.5f $unit_msb]
+        ::gledac::print UNIT_LSB_FF_$side [format %.5f $unit_lsb]
         ::gledac::print PER_MIM_DIFFERENCE_PERCENT_$side [format %.3f $difference]
         ::gledac::print PER_MIM_OK_$side [expr {$agree ? "yes" : "no"}]
         dict for {name values} $capacitors {
-            ::gledac::print PER_MIM_FF_${side}_$name [format %.4f [dict get $values per_mim]]
+            ::gledac::print PER_MIM_FF_${side}_$name [format %.5f [dict get $values per_mim]]
         }
+        ::gledac::print MSB_SPREAD_PERCENT_$side [format %.4f $spread]
+        ::gledac::print MSB_SPREAD_CAPS_$side "{$greatest $least}"
+        ::gledac::print MSB_SPREAD_OK_$side [expr {$even ? "yes" : "no"}]
         ::gledac::print TOP_COUPLING_WORST_$side [format "{%s %.5f}" {*}$worst]
         ::gledac::print TOP_COUPLING_OK_$side [expr {$low ? "yes" : "no"}]
         foreach part {load static vcm bridge ratio} {

@@ -17,7 +17,8 @@ root: gledac rules (the wide-metal space rules and LU.b) on the array
 and on build/gds/cdac_sw*.gds, and rules/array.py on the array and its
 LEF (the dummy ring and the Cx rings, the Metal4 shield under the gaps
 of Metal5, no bottom-plate line under another capacitor's plate, VSS
-TopMetal1 4.9 um from each LTOP sheet, the nofill layers and the LEF's
+TopMetal1 4.9 um from each LTOP sheet, the NoMetFiller marker over the
+arrays and every MIM with no nofill layer drawn, and the LEF's
 obstruction on TopMetal2 over the arrays). Prints every violation with
 its place and exits with 1 when any check finds one or cannot run, after
 signoff has run.}

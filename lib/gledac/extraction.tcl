@@ -8,6 +8,9 @@ namespace eval ::gledac::extraction {
     # capacitor to TOP, in units
     variable agreement_limit 0.1
     variable coupling_limit 0.05
+    # largest spread of the capacitance per MIM over the MSB capacitors,
+    # in percent of the MSB unit
+    variable spread_limit 0.01
     # Magic's plate capacitance of TopMetal1 over Metal4, in fF per um2
     # (the kit's ihp-sg13g2-extract.tech, defaultoverlap allm6 metal6
     # allm4 metal4 19.309), which the extraction books for TopMetal1
@@ -169,6 +172,7 @@ proc ::gledac::extraction::measure {data side sizes trim slots} {
     set unit_lsb [expr {$sum / $n}]
     set lsb_mims $n
     set difference [expr {100.0 * ($unit_lsb - $unit_msb) / $unit_msb}]
+    lassign [spread $capacitors $m $unit_msb] spread greatest least
 
     # LTOP: the bridge to TOP, and the rest
     lassign [devices $data $ltop $top] bridge_mims bridge_device
@@ -213,16 +217,37 @@ proc ::gledac::extraction::measure {data side sizes trim slots} {
         }
     }
     dict create capacitors $capacitors unit_msb $unit_msb unit_lsb $unit_lsb \
-        difference $difference worst $worst bridge_mims $bridge_mims vcm_mims $vcm_mims \
+        difference $difference spread $spread greatest $greatest least $least \
+        worst $worst bridge_mims $bridge_mims vcm_mims $vcm_mims \
         bridge_units $bridge_units cp $cp cp_load $cp_load cp_static $cp_static \
         cp_vcm $cp_vcm cp_bridge $cp_bridge cp_ratio $cp_ratio cp_slot $cp_slot \
         cp_extracted $cp_extracted lsb_mims $lsb_mims
 }
 
-# whether the per-MIM capacitance agrees and the couplings stay low
+# The spread of the capacitance per MIM over C2 .. Cm, in percent of
+# unit, with the capacitors of the greatest and the least
+proc ::gledac::extraction::spread {capacitors m unit} {
+    set greatest ""
+    set least ""
+    for {set i 2} {$i <= $m} {incr i} {
+        set value [dict get $capacitors C$i per_mim]
+        if {$greatest eq "" || $value > [lindex $greatest 1]} {
+            set greatest [list C$i $value]
+        }
+        if {$least eq "" || $value < [lindex $least 1]} {
+            set least [list C$i $value]
+        }
+    }
+    list [expr {100.0 * ([lindex $greatest 1] - [lindex $least 1]) / $unit}] [lindex $greatest 0] [lindex $least 0]
+}
+
+# whether the per-MIM capacitance agrees, the couplings stay low and
+# the MSB capacitors agree per MIM
 proc ::gledac::extraction::verdicts {figures} {
     variable agreement_limit
     variable coupling_limit
+    variable spread_limit
     list [expr {abs([dict get $figures difference]) <= $agreement_limit}] \
-        [expr {[lindex [dict get $figures worst] 1] < $coupling_limit}]
+        [expr {[lindex [dict get $figures worst] 1] < $coupling_limit}] \
+        [expr {[dict get $figures spread] <= $spread_limit}]
 }

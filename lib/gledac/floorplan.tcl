@@ -224,30 +224,56 @@ proc ::gledac::floorplan::mirror {shape axis} {
 # dict: grids {x0 y0 rows} for the capacitor grids, rects {layer x0 y0
 # x1 y1}, switches {cell x y mirrored}, labels {name layer x0 y0 x1
 # y1}, keepout {x0 y0 x1 y1}, width, height, and the figures of the
-# report (switch rows, drops).
+# report (switch rows, drops). Each step below draws one part of side
+# P into rects and returns the figures that later steps need; side N
+# is the mirror image.
 proc ::gledac::floorplan::layout {plan} {
     variable rects
-    variable row_height
-    variable channel
-    variable track_pitch
-    variable track_width
-    variable bus_pitch
-    variable bus_width
-    variable drop_width
-    variable drop_space
-    variable line_width
-    variable jog
-    variable straps
-    variable strap_width
+    set rects {}
+    set f [grids $plan]
+    set f [dict merge $f [switch_plan $f]]
+    dict set f spans [dict create]
+    set f [dict merge $f [bottom_plate_lines $f]]
+    set f [dict merge $f [sheet_vcm $f]]
+    bridge_to_top $f
+    vss_frames $f
+    set f [dict merge $f [ring_strap $f]]
+    strap_feeds $f
+    set f [dict merge $f [switch_pins $f]]
+    set f [dict merge $f [drops $f]]
+    buses $f
+
+    set side_rects $rects
+    set rects {}
+    foreach shape $side_rects {
+        lappend rects $shape [mirror $shape [dict get $f axis]]
+    }
+
+    row_rails $f
+    set labels [channel_tracks $f]
+    set placement [placement $f]
+    dict set placement labels [concat $labels [dict get $placement labels]]
+
+    set snapped [lmap shape $rects {
+        lassign $shape layer x0 y0 x1 y1
+        list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    }]
+    dict with f {}
+    dict create grids [dict get $placement grids] rects $snapped \
+        switches [dict get $placement switches] labels [dict get $placement labels] \
+        keepout [dict get $placement keepout] width $total_w height $top_y area $area rows $rows \
+        drops $drops sheet_size [list $sheet_w $sheet_h] msb_size [list $msb_w $msb_h]
+}
+
+# The grids of the LTOP sheet and of the MSB block in its dummy ring,
+# their offsets and their places on side P
+proc ::gledac::floorplan::grids {plan} {
     variable array_x
     variable keepout
     variable middle
-    set rects {}
     set site [site]
     set pitch [dict get $site pitch]
     lassign [dict get $site pad] px0 py0 px1 py1
-    set centre [expr {($px0 + $px1) / 2.0}]
-    set centre_y [expr {($py0 + $py1) / 2.0}]
     dict with plan {}
     dict with sizes {}
 
@@ -303,10 +329,25 @@ proc ::gledac::floorplan::layout {plan} {
     set xs_sheet $array_x
     set xs_msb [expr {$array_x + $sheet_w + $keepout}]
     set axis [expr {$xs_msb + $msb_w + $middle / 2.0}]
-    set total_w [expr {2 * $axis}]
-    set room [expr {$sheet_w + $keepout + $msb_w}]
+    dict create M $M m $m fingers $fingers sheet $sheet sheet_width $sheet_width \
+        sheet_height $sheet_height sheet_sites $sheet_sites msb $msb msb_sites $msb_sites \
+        pitch $pitch px0 $px0 py0 $py0 px1 $px1 py1 $py1 \
+        centre [expr {($px0 + $px1) / 2.0}] centre_y [expr {($py0 + $py1) / 2.0}] \
+        sheet_rows $sheet_rows sxs $sxs sys $sys msb_rows $msb_rows mxs $mxs mys $mys mw $mw mh $mh \
+        sheet_w $sheet_w sheet_h $sheet_h msb_w $msb_w msb_h $msb_h \
+        xs_sheet $xs_sheet xs_msb $xs_msb axis $axis total_w [expr {2 * $axis}] \
+        room [expr {$sheet_w + $keepout + $msb_w}]
+}
 
-    # switch rows
+# Switch rows under the arrays, the channels below each row, the buses
+# between the arrays and the first row, and the area that follows;
+# places the switches of side P left to right in each row
+proc ::gledac::floorplan::switch_plan {f} {
+    variable row_height
+    variable channel
+    variable track_pitch
+    variable bus_pitch
+    dict with f {}
     set geometry [dict create]
     set widths {}
     for {set i 2} {$i <= $M} {incr i} {
@@ -350,7 +391,6 @@ proc ::gledac::floorplan::layout {plan} {
         ::gledac::fail "the floorplan of [format %.1f $total_w] by [format %.1f $top_y] um takes [format %.0f $area] um2, past [format %.0f $::gledac::noise::area_limit] um2"
     }
 
-    # switches of side P, left to right in each row
     set placed [dict create]
     set r 0
     foreach row $rows {
@@ -362,13 +402,20 @@ proc ::gledac::floorplan::layout {plan} {
         }
         incr r
     }
+    dict create geometry $geometry rows $rows row_y $row_y bus_names $bus_names \
+        bus_y $bus_y ya $ya top_y $top_y area $area placed $placed
+}
 
-    # bottom-plate lines of the LTOP sheet and the MSB block
+# Bottom-plate lines of the LTOP sheet and of the MSB block, each down
+# to the Metal4 bus of its capacitor
+proc ::gledac::floorplan::bottom_plate_lines {f} {
+    variable line_width
+    variable jog
+    dict with f {}
     set lsb_names [lrange $bus_names 1 [expr {$M - $m}]]
     set lines [column_lines $sheet_sites $sheet_width $sheet_height $lsb_names $sxs $sys $xs_sheet $ya 0]
     set msb_names [lrange $bus_names [expr {$M - $m + 1}] end]
     lappend lines {*}[column_lines $msb_sites $mw $mh $msb_names $mxs $mys $xs_msb $ya 1]
-    set spans [dict create]
     foreach line $lines {
         lassign $line name layer x top
         set by [dict get $bus_y $name]
@@ -387,9 +434,14 @@ proc ::gledac::floorplan::layout {plan} {
             dict lappend spans $name $xj
         }
     }
+    dict create spans $spans
+}
 
-    # VCM of the sheet: ring columns, bottom ring, top ring row, the L
-    # around the bridge block, and the sites above the capacitors
+# VCM of the sheet: ring columns, bottom ring, top ring row, the L
+# around the bridge block, and the sites above the capacitors
+proc ::gledac::floorplan::sheet_vcm {f} {
+    variable line_width
+    dict with f {}
     set l_column [dict get $sheet l_column]
     set l_row [dict get $sheet l_row]
     set block_left [dict get $sheet block_left]
@@ -431,11 +483,18 @@ proc ::gledac::floorplan::layout {plan} {
         }
     }
     horizontal m3 [{*}$sy [expr {$sheet_height - 2}]] [expr {[{*}$sx $block_left] - 0.1}] [expr {[{*}$sx [expr {$sheet_width - 2}]] + 0.1}] $line_width
+    dict create spans $spans vcm_y $vcm_y
+}
 
-    # bridge to TOP: from a bridge site of the right column of the block
-    # along row gaps on Metal2 to the tap of the MSB block
-    set tap_row [expr {($mh - 1) / 2 + 1}]
-    set tap_y [expr {$ya + [lindex $mys $tap_row]}]
+# Bridge to TOP: from a bridge site of the right column of the bridge
+# block along row gaps on Metal2 to the tap of the MSB block
+proc ::gledac::floorplan::bridge_to_top {f} {
+    variable line_width
+    variable keepout
+    dict with f {}
+    set block_bottom [dict get $sheet block_bottom]
+    lassign [lindex [dict get $msb taps] 0] tap_column tap_row
+    set tap_y [expr {$ya + [lindex $mys [expr {$tap_row + 1}]]}]
     set best ""
     for {set r $block_bottom} {$r <= $sheet_height - 2} {incr r} {
         if {[dict get $sheet_sites [expr {$sheet_width - 2}],$r] ne "bridge"} {
@@ -454,13 +513,17 @@ proc ::gledac::floorplan::layout {plan} {
     set jog_x [expr {$xs_sheet + $sheet_w + $keepout / 2.0}]
     horizontal m2 $exit_y [expr {$vx - $line_width / 2.0}] [expr {$jog_x + $line_width / 2.0}] $line_width
     vertical m2 $jog_x [expr {min($exit_y, $tap_y) - $line_width / 2.0}] [expr {max($exit_y, $tap_y) + $line_width / 2.0}] $line_width
-    set tx [expr {$xs_msb + [lindex $mxs 1] + $px0 + 0.15}]
+    set tx [expr {$xs_msb + [lindex $mxs [expr {$tap_column + 1}]] + $px0 + 0.15}]
     horizontal m2 $tap_y [expr {$jog_x - $line_width / 2.0}] [expr {$tx + $line_width / 2.0}] $line_width
     vertical m2 $tx [expr {$tap_y - $line_width / 2.0}] [expr {$tap_y + $centre_y}] $line_width
     via v2 m2 m3 $tx [expr {$tap_y + $centre_y}] 0.3
+}
 
-    # VSS: the frames of the sheet and of the block, joined across the
-    # keep-out and the middle, and to the VSS strap
+# VSS: the frames of the sheet and of the block, joined across the
+# keep-out and the middle, and to the VSS strap
+proc ::gledac::floorplan::vss_frames {f} {
+    variable straps
+    dict with f {}
     set low [expr {min($sheet_h, $msb_h)}]
     for {set y [expr {$ya + 10.0}]} {$y + 1.0 < $ya + $low} {set y [expr {$y + 20.0}]} {
         rect m4 [expr {$xs_sheet + $sheet_w - 0.2}] $y [expr {$xs_msb + 0.2}] [expr {$y + 1.0}]
@@ -469,8 +532,11 @@ proc ::gledac::floorplan::layout {plan} {
     set vss_x [dict get $straps VSS]
     rect m4 [expr {$vss_x - 0.5}] $ya [expr {$xs_sheet + 0.45}] [expr {$ya + 0.45}]
     via v3 m3 m4 $vss_x [expr {$ya + 0.225}] 0.45
+}
 
-    # TopMetal1 of the dummy ring to VSS through a strap above the block
+# TopMetal1 of the dummy ring to VSS through a strap above the block
+proc ::gledac::floorplan::ring_strap {f} {
+    dict with f {}
     set block_top [expr {$ya + $msb_h}]
     rect m6 $xs_msb $block_top [expr {$xs_msb + $msb_w}] [expr {$block_top + 1.5}]
     rect m5 [expr {$xs_msb + 0.1}] [expr {$block_top + 0.3}] [expr {$xs_msb + $msb_w}] [expr {$block_top + 1.12}]
@@ -479,9 +545,18 @@ proc ::gledac::floorplan::layout {plan} {
         rect v5 $x [expr {$block_top + 0.4}] [expr {$x + 0.62}] [expr {$block_top + 1.02}]
         rect v4 [expr {$x + 0.21}] [expr {$block_top + 0.66}] [expr {$x + 0.41}] [expr {$block_top + 0.86}]
     }
+    dict create block_top $block_top
+}
 
-    # switch rows: rails to the straps, pins down to the tracks of the
-    # channel below, REF and VCM from the cell's rails
+# The straps at the left edge, the VCM bus to its strap, and the rails
+# of each switch row to the VSS and VDD straps
+proc ::gledac::floorplan::strap_feeds {f} {
+    variable row_height
+    variable straps
+    variable strap_width
+    variable bus_width
+    dict with f {}
+    set vss_x [dict get $straps VSS]
     set vdd_x [dict get $straps VDD]
     set row_top [expr {[lindex $row_y 0] + $row_height}]
     foreach {net x y0 y1} [list VSS $vss_x 0 [expr {$ya + 0.45}] VDD $vdd_x 0 $row_top \
@@ -498,7 +573,13 @@ proc ::gledac::floorplan::layout {plan} {
         via v1 m1 m2 $vdd_x [expr {$y + 11.7}]
         via v2 m2 m3 $vdd_x [expr {$y + 11.7}]
     }
+}
 
+# Pins of each switch brought to Metal3: S and D from Metal2 in its
+# decoder, REF between the decoder and the fingers, VCM past the last
+# finger
+proc ::gledac::floorplan::switch_pins {f} {
+    dict with f {}
     set pins [dict create]
     dict for {name place} $placed {
         lassign $place count x y row
@@ -514,7 +595,6 @@ proc ::gledac::floorplan::layout {plan} {
             rect m3 [expr {$px - 0.2}] [expr {$py - 0.15}] [expr {$px + 0.2}] [expr {$py + 0.15}]
             dict set pins $name $pin [list $px $py]
         }
-        # REF between the decoder and the fingers, VCM past the last finger
         set ref_y [expr {$y + 8.28}]
         set ref_x [expr {$left - 0.5}]
         rect m1 [expr {$ref_x - 0.15}] [expr {$ref_y - 0.15}] [expr {$left - 0.1}] [expr {$ref_y + 0.15}]
@@ -531,8 +611,14 @@ proc ::gledac::floorplan::layout {plan} {
         dict set pins $name y $y
         dict set pins $name span [list $left $right]
     }
+    dict create pins $pins
+}
 
-    # drops from the buses to the switches on Metal5, narrow cells first
+# Metal5 drops from the buses to the switches, narrow cells first
+proc ::gledac::floorplan::drops {f} {
+    variable drop_width
+    variable drop_space
+    dict with f {}
     set drops [dict create]
     set order [lsort -real -index 1 [lmap name [dict keys $placed] {
         list $name [expr {[lindex [dict get $pins $name span] 1] - [lindex [dict get $pins $name span] 0]}]
@@ -578,22 +664,24 @@ proc ::gledac::floorplan::layout {plan} {
         via v2 m2 m3 $x $land 0.5
         dict lappend spans $name $x
     }
+    dict create drops $drops spans $spans
+}
 
-    # buses
+# Metal4 buses, each across the lines and drops of its capacitor
+proc ::gledac::floorplan::buses {f} {
+    variable bus_width
+    dict with f {}
     dict for {name xs} $spans {
         set by [dict get $bus_y $name]
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
         horizontal m4 $by [expr {$x0 - 0.25}] [expr {$x1 + 0.25}] $bus_width
     }
+}
 
-    set side_rects $rects
-    set rects {}
-    foreach shape $side_rects {
-        lappend rects $shape [mirror $shape $axis]
-    }
-
-    # supply rails of each row joined across the middle
+# Supply rails of each switch row joined across the middle
+proc ::gledac::floorplan::row_rails {f} {
+    dict with f {}
     set r 0
     foreach row $rows {
         set x_end $xs_sheet
@@ -605,8 +693,17 @@ proc ::gledac::floorplan::layout {plan} {
         rect m1 [expr {$x_end - 0.5}] [expr {$y + 11.45}] [expr {$total_w - $x_end + 0.5}] [expr {$y + 11.95}]
         incr r
     }
+}
 
-    # tracks below each row, across both sides
+# Tracks of the channel below each row, across both sides: S and D of
+# each switch, then REF and VCM. Returns the labels of the S, D and DB
+# pins and of the straps.
+proc ::gledac::floorplan::channel_tracks {f} {
+    variable track_pitch
+    variable track_width
+    variable line_width
+    variable straps
+    dict with f {}
     set labels {}
     set r 0
     foreach row $rows {
@@ -662,11 +759,16 @@ proc ::gledac::floorplan::layout {plan} {
         set x [dict get $straps $net]
         lappend labels [list $net m3 [expr {$x - 0.4}] 0.1 [expr {$x + 0.4}] 0.5]
     }
+    return $labels
+}
 
-    # grids, switches, top-plate labels and keep-out of both sides
+# Grids, switches, top-plate labels and keep-out of both sides
+proc ::gledac::floorplan::placement {f} {
+    dict with f {}
     set grids {}
     set switches {}
     set keep {}
+    set labels {}
     set mim [::gledac::cells::mim_box 0 0]
     lassign $mim bx0 by0 bx1 by1
     set msb_mid_x [expr {$xs_msb + [lindex $mxs [expr {($mw + 1) / 2}]]}]
@@ -676,7 +778,6 @@ proc ::gledac::floorplan::layout {plan} {
     foreach side {P N} {
         if {$side eq "P"} {
             lappend grids [list $xs_sheet $ya $sheet_rows] [list $xs_msb $ya $msb_rows]
-            set flip {expr}
         } else {
             lappend grids [list [expr {$total_w - $xs_sheet - $sheet_w}] $ya [lmap row $sheet_rows {lreverse $row}]] \
                 [list [expr {$total_w - $xs_msb - $msb_w}] $ya [lmap row $msb_rows {lreverse $row}]]
@@ -705,15 +806,9 @@ proc ::gledac::floorplan::layout {plan} {
             }
         }
     }
-
-    set snapped [lmap shape $rects {
-        lassign $shape layer x0 y0 x1 y1
-        list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-    }]
-    dict create grids $grids rects $snapped switches $switches labels $labels \
-        keepout $keep width $total_w height $top_y area $area rows $rows \
-        drops $drops sheet_size [list $sheet_w $sheet_h] msb_size [list $msb_w $msb_h]
+    dict create grids $grids switches $switches labels $labels keepout $keep
 }
+
 
 # x of the pad centre of column c of a grid, and y of row r
 proc ::gledac::floorplan::lambda_x {x0 xs offset} {

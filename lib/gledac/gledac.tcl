@@ -62,13 +62,17 @@ Cs is a whole number of bridge units.}
 Plans the differential array: the LTOP sheet of each side with its
 bridge block and Cx ring, Cx from the larger of the excursion bound
 and the ring plus the trim range (as split -cx auto -ring), the MSB
-block in common centroid inside its dummy ring, and the switches in
-rows. Prints the sizes, the ring count, the centroid error of each
-capacitor, the floorplan and its area, and refuses a floorplan past
-100,000 um2. Writes the netlist to DIR/spice/cdac12.spice and the
-Magic script that draws the array to DIR/cdac12/tile.tcl; make runs it.
-With -extracted it prints the capacitance per MIM of the MSB and the
-LSB array of each side (to agree within 0.1 percent), the direct
+block in common centroid inside its dummy ring with its ring sides
+dealt in proportion to the units and its taps at two corners between
+spare sites, and the switches in rows. Prints the sizes, the ring
+count, the ring sides of each MSB capacitor (count and per unit), the
+centroid error of each capacitor, the floorplan and its area, and
+refuses a floorplan past 100,000 um2. Writes the netlist to
+DIR/spice/cdac12.spice and the Magic script that draws the array to
+DIR/cdac12/tile.tcl; make runs it. With -extracted it prints the
+capacitance per MIM of the MSB and the LSB array of each side (to
+agree within 0.1 percent) and of each capacitor, the spread of C2 to
+Cm per MIM (within 0.01 percent of the MSB unit), the direct
 coupling of each LSB capacitor to TOP (below 0.05 unit), and Cp of
 LTOP with the external load of 10 fF, and writes the trim for that Cp
 as split -cp computes it. Cp leaves out the plate that the extraction
@@ -463,6 +467,13 @@ proc ::gledac::command::build {arguments} {
     ::gledac::print CX_TRIM_SITES [llength $removable]
     ::gledac::print EMPTY_SITES [llength $restorable]
     ::gledac::print MSB_SITES "{[dict get $msb width] [dict get $msb height]}"
+    # sides of each MSB capacitor that face the dummy ring, per unit
+    set sides [::gledac::build::ring_sides $msb]
+    for {set i 2} {$i <= [dict get $sizes m]} {incr i} {
+        set count [expr {[dict exists $sides C$i] ? [dict get $sides C$i] : 0}]
+        ::gledac::print RING_SIDES_C$i [format "{%d %.4f}" $count [expr {$count / double([lindex [dict get $sizes C] [expr {$i - 2}]])}]]
+    }
+    ::gledac::print MSB_TAPS "{[dict get $msb taps]}"
     # centroid errors in sites, from the centre of the MSB block and of
     # the LTOP sheet
     set sheet_block [dict create width $sheet_width height $sheet_height sites [dict get $sheet sites]]

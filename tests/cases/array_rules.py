@@ -20,7 +20,7 @@ layers = {
     "Vmim": (129, 0),
 }
 text_datatype = 25
-nofill = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
+marker = (160, 0)
 nofill_datatype = 23
 
 # site of cells/capcells.tcl in um, lower left corner at 0 0
@@ -236,8 +236,8 @@ class Side:
         self.region("TopMetal1", metal)
 
     # Draws the side. Returns the boxes of its sheet and of its block
-    # with the ring, as the nofill layers cover them, and the boxes of
-    # the islands of each.
+    # with the ring, as the NoMetFiller marker covers them, and the boxes
+    # of the islands of each.
     def draw(self):
         faults = self.faults
         keepout = faults.get("keepout", 4.9)
@@ -387,8 +387,8 @@ class Side:
         return [min(a, b), box[1], max(a, b), box[3]]
 
 
-# a box of an array that stops short of the islands at one edge, for
-# the nofill and OBS cases
+# a box that stops short of the islands or the MIM at one edge, for
+# the marker and OBS cases
 def short_of(box, islands, edge, shortfall):
     box = list(box)
     index = {"left": 0, "bottom": 1, "right": 2, "top": 3}[edge]
@@ -422,10 +422,14 @@ def union(boxes):
 
 
 # Writes one case: the array of both sides with the faults of each
-# side, its nofill cell and its LEF. nofill_fault and obs_fault are
-# (layer, array, edge, shortfall) and (array, edge, shortfall), array 0
-# to 3 for the sheet and block of P and of N.
-def write_case(directory, name, p=None, n=None, nofill_fault=None, obs_fault=None, lef_extra="", macro=None, skip=()):
+# side, its NoMetFiller marker and its LEF. marker_fault and obs_fault
+# are (array, edge, shortfall), array 0 to 3 for the sheet and block of
+# P and of N; no_marker leaves the marker out. spare is the shortfall of
+# the marker at the right edge of a spare MIM above the block of P, none
+# without that MIM. nofill maps a GDS layer to the arrays that its
+# nofill layer covers, in a cell of its own.
+def write_case(directory, name, p=None, n=None, marker_fault=None, no_marker=False, spare=None, nofill=None,
+               obs_fault=None, lef_extra="", macro=None, skip=()):
     drawing = Drawing(name)
     arrays = []
     islands = []
@@ -434,14 +438,28 @@ def write_case(directory, name, p=None, n=None, nofill_fault=None, obs_fault=Non
         arrays += boxes
         islands += edges
 
-    keepout = drawing.layout.create_cell(name + "_keepout")
-    for layer in nofill:
-        for number, box in enumerate(arrays):
-            if nofill_fault and nofill_fault[0] == layer and nofill_fault[1] == number:
-                box = short_of(box, islands[number], nofill_fault[2], nofill_fault[3])
-            index = drawing.layout.layer(nofill[layer], nofill_datatype)
-            keepout.shapes(index).insert(um_box(*box))
-    drawing.top.insert(pya.CellInstArray(keepout.cell_index(), pya.Trans()))
+    # marker over the arrays and the spare MIM
+    covered = []
+    for number, box in enumerate(arrays):
+        if marker_fault and marker_fault[0] == number:
+            box = short_of(box, islands[number], marker_fault[1], marker_fault[2])
+        covered.append(box)
+    if spare is not None:
+        drawing.box("MIM", *spare_mim)
+        drawing.label("MIM", "SPARE", spare_mim[0] + mim / 2.0, spare_mim[1] + mim / 2.0)
+        covered.append(short_of([spare_mim[0] - 0.5, spare_mim[1] - 0.5, spare_mim[2] + 0.5, spare_mim[3] + 0.5], spare_mim, "right", spare))
+    if not no_marker:
+        index = drawing.layout.layer(*marker)
+        for box in covered:
+            drawing.top.shapes(index).insert(um_box(*box))
+
+    if nofill:
+        keepout = drawing.layout.create_cell(name + "_keepout")
+        for gds_layer, numbers in nofill.items():
+            index = drawing.layout.layer(gds_layer, nofill_datatype)
+            for number in numbers:
+                keepout.shapes(index).insert(um_box(*arrays[number]))
+        drawing.top.insert(pya.CellInstArray(keepout.cell_index(), pya.Trans()))
 
     for layer in skip:
         drawing.layout.clear_layer(drawing.layout.layer(*layers[layer]))
@@ -459,13 +477,18 @@ def gap_frames(right, left):
     return {"sheet": {(2, 3): {"frame": {"right": right}}, (3, 3): {"frame": {"left": left}}}}
 
 
+# a spare MIM above the block of P, outside every array
+spare_mim = [40.0, 34.0, 40.0 + mim, 34.0 + mim]
+
 cases = {
     # every check at its limit: VSS TopMetal1 4.9 um from each sheet,
     # frames of 0.12 um meeting under a gap, a line of C5 ending at the
-    # island of C6, a nofill layer and the OBS ending at the islands
+    # island of C6, the marker ending at the islands and at a MIM, the
+    # OBS ending at the islands
     "limits": {
         "p": dict(gap_frames(0.12, 0.12), under=0.0),
-        "nofill_fault": ("Metal3", 0, "right", 0.0),
+        "marker_fault": (0, "right", 0.0),
+        "spare": 0.0,
         "obs_fault": (3, "top", 0.0),
     },
     "keepout_4850": {"p": {"keepout": 4.85}},
@@ -477,7 +500,10 @@ cases = {
     "shield_gap": {"p": gap_frames(0, 0)},
     "shield_0115": {"p": gap_frames(0.115, 0.12)},
     "under_0005": {"p": {"under": 0.005}},
-    "nofill_0005": {"nofill_fault": ("Metal3", 0, "right", 0.005)},
+    "marker_0005": {"marker_fault": (0, "right", 0.005)},
+    "marker_mim_0005": {"spare": 0.005},
+    "no_marker": {"no_marker": True, "spare": 0.0},
+    "nofill_drawn": {"spare": 0.0, "nofill": {30: (0, 1, 2, 3), 134: (1,)}},
     "obs_0005": {"obs_fault": (3, "top", 0.005)},
     "no_labels": {"p": {"no_labels": True}, "n": {"no_labels": True}},
     "no_vmim": {"skip": ("Vmim",)},

@@ -48,8 +48,8 @@ $ bin/gledac build -trim cells/cdac12.trim
 RING_SITES = 245
 Cx = 276
 Cs = 608.00
-TRIM_APPLIED = -14
-AREA_UM2 = 96597
+TRIM_APPLIED = -13
+AREA_UM2 = 98638
 ```
 
 ## Tools
