@@ -4,8 +4,11 @@ package require gledac
 
 # -whole runs benches/steps_whole.sp on the whole netlist, switches and
 # resistances included, in place of the capacitors alone; it takes
-# about 5 minutes at tt and is run by hand to compare the two
-proc steps_bench {root whole} {
+# about 5 minutes at tt and is run by hand to compare the two. -slots
+# takes the plate that the extraction books through the Metal5 slots
+# out of each LTOP's capacitance to VSS, with the slot areas from the
+# report of rules/array.py.
+proc steps_bench {root whole slots} {
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             ::gledac::fail "$name is not set: signoff runs this bench"
@@ -31,7 +34,13 @@ proc steps_bench {root whole} {
         close $channel
         set deck steps_whole.sp
     } else {
+        if {$slots ne ""} {
+            set areas [::gledac::build::read_slots $slots]
+        }
         set reduced [::gledac::steps::reduce $::env(SIGNOFF_NETLIST) $M]
+        if {$slots ne ""} {
+            set reduced [::gledac::steps::take_slots $reduced $areas]
+        }
         ::gledac::steps::write_reduced $reduced $M [file join $dir cdac12_c.spice] $::env(SIGNOFF_NETLIST)
         set deck steps.sp
     }
@@ -93,11 +102,17 @@ proc steps_bench {root whole} {
     ::gledac::print dnl_ok [expr {[dict get $figures dnl_max] <= 1.0 ? 1 : 0}]
 }
 
-if {$argv ni {{} -whole}} {
-    puts stderr "usage: tclsh benches/steps.tcl ?-whole?"
+set whole 0
+set slots ""
+if {$argv eq "-whole"} {
+    set whole 1
+} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "-slots"} {
+    set slots [lindex $argv 1]
+} elseif {$argv ne ""} {
+    puts stderr "usage: tclsh benches/steps.tcl ?-whole | -slots REPORT?"
     exit 1
 }
-if {[catch {steps_bench $root [expr {$argv eq "-whole"}]} message]} {
+if {[catch {steps_bench $root $whole $slots} message]} {
     puts stderr "steps: $message"
     exit 1
 }

@@ -209,6 +209,53 @@ test steps-2.7 {the bench command without signoff's environment, or with a garbl
     set result
 } -result {1 {steps: SIGNOFF_NETLIST is not set: signoff runs this bench} 1 {:3: a capacitor needs two nodes and a value, got "C9 TOPP VSS many"} {}}
 
+# The slot plate: 100 um2 of slots is 1.9309 fF of the kit's TopMetal1
+# to Metal4 plate of 19.309 aF/um2
+test steps-2.8 {the slot plate is taken from each LTOP's capacitance to VSS, by hand} -body {
+    set reduced [dict create mims {} couplings {{LTOPP VSS} 5.0 {LTOPN VSS} 4.0 {TOPP VSS} 3.0}]
+    set taken [::gledac::steps::take_slots $reduced {LTOPP 100.0 LTOPN 50.0}]
+    list [lmap pair {{LTOPP VSS} {LTOPN VSS} {TOPP VSS}} {format %.5f [dict get $taken couplings $pair]}] \
+        [lmap side {LTOPP LTOPN} {format %.5f [dict get $taken slots $side]}]
+} -result {{3.06910 3.03455 3.00000} {1.93090 0.96545}}
+
+test steps-2.9 {a slot plate just within LTOP's capacitance to VSS is taken, one just past it or no capacitance to VSS is an error} -body {
+    set result {}
+    foreach value {1.9310 1.9308} {
+        set reduced [dict create mims {} couplings [list {LTOPP VSS} $value {LTOPN VSS} 4.0]]
+        if {[catch {::gledac::steps::take_slots $reduced {LTOPP 100.0 LTOPN 100.0}} message]} {
+            lappend result $message
+        } else {
+            lappend result [format %.4f [dict get $message couplings {LTOPP VSS}]]
+        }
+    }
+    lappend result [catch {::gledac::steps::take_slots [dict create mims {} couplings {{LTOPP VSS} 5.0}] {LTOPP 1.0 LTOPN 1.0}} message] $message
+} -result {0.0001 {the slot plate of LTOPP (1.9309 fF) exceeds its capacitance to VSS (1.9308 fF)} 1 {the reduced netlist has no capacitance from LTOPN to VSS to take the slots from}}
+
+test steps-2.10 {the bench command refuses an unknown option, and -slots with a missing report exits 1 with a message} -body {
+    global root
+    set saved [array get ::env]
+    try {
+        lassign [execute [info nameofexecutable] [file join $root benches steps.tcl] -plate] status output errors
+        set result [list $status $errors]
+        set dir [file join [temporaryDirectory] steps_slots]
+        file mkdir $dir
+        set channel [open [file join $dir cells.spice] w]
+        puts $channel [small]
+        close $channel
+        set ::env(SIGNOFF_NETLIST) [file join $dir cells.spice]
+        set ::env(SIGNOFF_HEADER) [file join $dir header.spice]
+        set ::env(SIGNOFF_DIR) $dir
+        set ::env(SIGNOFF_VDD) 1.2
+        lassign [execute [info nameofexecutable] [file join $root benches steps.tcl] -slots [file join $dir none.txt]] status output errors
+        lappend result $status [regsub { at .*none.txt} $errors { at none.txt}]
+    } finally {
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+        file delete -force [file join [temporaryDirectory] steps_slots]
+    }
+    set result
+} -result {1 {usage: tclsh benches/steps.tcl ?-whole | -slots REPORT?} 1 {steps: no report of rules/array.py at none.txt}}
+
 # the weights limit of signoff/cdac12.toml
 set limit 2.0
 

@@ -315,14 +315,46 @@ proc ::gledac::steps::reduce {path M} {
         resistors $resistors transistors $transistors
 }
 
+# The reduced array with the plate that the extraction books from each
+# LTOP sheet through the Metal5 slots to the Metal4 shield taken out of
+# its capacitance to VSS. slots is a dict LTOPP -> um2, as
+# build::read_slots reads it from the report of rules/array.py. The
+# plate may not exceed what the extraction gives LTOP to VSS.
+proc ::gledac::steps::take_slots {reduced slots} {
+    set overlap $::gledac::extraction::slot_overlap
+    set couplings [dict get $reduced couplings]
+    set taken [dict create]
+    foreach ltop {LTOPP LTOPN} {
+        set pair [lsort [list $ltop VSS]]
+        if {![dict exists $couplings $pair]} {
+            ::gledac::fail "the reduced netlist has no capacitance from $ltop to VSS to take the slots from"
+        }
+        set plate [expr {[dict get $slots $ltop] * $overlap}]
+        set value [dict get $couplings $pair]
+        if {$plate > $value} {
+            ::gledac::fail "the slot plate of $ltop ([format %.4f $plate] fF) exceeds its capacitance to VSS ([format %.4f $value] fF)"
+        }
+        dict set couplings $pair [expr {$value - $plate}]
+        dict set taken $ltop $plate
+    }
+    dict set reduced couplings $couplings
+    dict set reduced slots $taken
+    return $reduced
+}
+
 # Writes the reduced array as subcircuit cdac12_c, with the ports of
 # steps::ports.
 proc ::gledac::steps::write_reduced {reduced M path source} {
     set lines [list "* cdac12_c: the capacitors of $source that touch TOPP, TOPN, LTOPP or LTOPN," \
         "* written by benches/steps.tcl (gledac::steps::reduce): resistors collapsed, transistors dropped," \
         "* [dict get $reduced read_mims] cap_cmim and [dict get $reduced read_capacitors] capacitors read," \
-        "* [llength [dict get $reduced mims]] cap_cmim and [dict size [dict get $reduced couplings]] summed capacitors kept" \
-        ".subckt cdac12_c [ports $M]"]
+        "* [llength [dict get $reduced mims]] cap_cmim and [dict size [dict get $reduced couplings]] summed capacitors kept"]
+    if {[dict exists $reduced slots]} {
+        dict for {ltop plate} [dict get $reduced slots] {
+            lappend lines "* [format %.4f $plate] fF of slot plate taken from $ltop to VSS (gledac::steps::take_slots)"
+        }
+    }
+    lappend lines ".subckt cdac12_c [ports $M]"
     set n 0
     foreach mim [dict get $reduced mims] {
         lassign $mim plus minus parameters
