@@ -139,22 +139,15 @@ proc gledac::cells::frame {dx dy} {
 
 # One site: kind unit, bridge, dummy, empty or tap. A dummy's Metal5
 # goes down to the Metal4 under it, which is VSS. An empty site has no
-# MIM; a tap has none either and joins its TopMetal1 to its Metal5
-# through TopVia1 above the stack, where the landing of a pulled side
-# still encloses it by TV1.d.
+# MIM; a tap has none either, and tap_via joins its TopMetal1 to its
+# Metal5.
 proc gledac::cells::site {kind dx dy} {
     variable site
     island $dx $dy [expr {$kind in {empty tap}}]
     frame $dx $dy
     switch -- $kind {
-        unit - bridge - empty {
+        unit - bridge - empty - tap {
             stack $dx $dy
-        }
-        tap {
-            stack $dx $dy
-            lassign [mim_box $dx $dy] x0 y0 x1 y1
-            set middle [expr {($x0 + $x1) / 2.0}]
-            rect v5 [expr {$middle - 0.31}] [expr {$dy + 1.62}] [expr {$middle + 0.31}] [expr {$dy + 2.24}]
         }
         dummy {
             set pitch [dict get $site pitch]
@@ -317,9 +310,26 @@ proc gledac::cells::grid {rows} {
                 lappend reach [expr {round($gap / 2.0 * 1000) / 1000.0}]
             }
             top_metal $dx $dy $sides $corners $reach
+            if {$kind eq "tap"} {
+                tap_via $dx $dy $sides
+            }
         }
     }
     list $xs $ys
+}
+
+# TopVia1 of a tap, above the stack or, where the tap's upper side faces
+# another top-plate net and its TopMetal1 is pulled back to the landing,
+# below it; the landing of a pulled left or right side still encloses
+# it by TV1.d
+proc gledac::cells::tap_via {dx dy sides} {
+    lassign [mim_box $dx $dy] x0 y0 x1 y1
+    set middle [expr {($x0 + $x1) / 2.0}]
+    if {[dict get $sides top] && [dict get $sides bottom]} {
+        error "a tap at $dx $dy faces other top-plate nets above and below"
+    }
+    set low [expr {[dict get $sides top] ? 0.30 : 1.62}]
+    rect v5 [expr {$middle - 0.31}] [expr {$dy + $low}] [expr {$middle + 0.31}] [expr {$dy + $low + 0.62}]
 }
 
 # Metal3 that joins the bottom-plate pads of a block of sites, given

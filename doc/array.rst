@@ -60,9 +60,14 @@ Each LTOP node is designed for a fixed external load of 10 fF to
 ground, the off-state capacitance of its sampling switch and wire, with
 a leakage of at most 1 nA at 125 C. The trim of C0 + Cx counts this
 load. Nothing may be drawn above the arrays: both arrays of each side
-carry the kit's nofill layers from Metal1 to TopMetal2, and the LEF
+carry the kit's NoMetFiller marker (160/0), which the kit's fill
+scripts honour on every metal from Metal1 to TopMetal2, and the LEF
 carries an obstruction on TopMetal2 over them, because metal above an
-LTOP sheet would change its capacitance to ground after the trim.
+LTOP sheet would change its capacitance to ground after the trim. The
+kit's per-layer nofill layers (datatype 23) are not drawn: Magic reads
+them back as obstructions on its metal planes and drops the sidewall
+and fringe capacitance beside them, while it reads the marker onto its
+comment plane and extracts the metal under it as drawn.
 
 Floorplan
 ---------
@@ -91,9 +96,9 @@ between the arrays and the first row.
        Cx at its lower corner, ringed by an L of Cx sites and by the
        outer ring
    * - MSB block
-     - 37 by 45, in a ring of VSS dummies one site wide
-     - C2, C3 and C4 in common centroid, two taps and two spare units
-       (top plate on TOP, Metal5 on VSS)
+     - 39 by 43, in a ring of VSS dummies one site wide
+     - C2, C3 and C4 in common centroid, two taps at opposite corners
+       and 14 spare units (top plate on TOP, Metal5 on VSS)
 
 The Cx ring of the sheet has 245 sites. ``split -cx auto`` takes the
 larger of the excursion bound (px = 39) and the ring plus the trim
@@ -109,13 +114,69 @@ The MSB block is point-symmetric: every unit has a unit of the same
 capacitor at the mirror image through the block centre, so the centroid
 of each capacitor is the centre and a linear gradient cancels in each
 capacitor. The sides are mirrored, so a gradient across the array acts
-on both sides alike. Capacitors alternate in runs of whole columns in
-proportion to their size. The LSB capacitors fill the columns of the
+on both sides alike. The surroundings of the units are described in the
+next section. The LSB capacitors fill the columns of the
 sheet from its outer edge and are not in common centroid, since their
 weights are a quarter of their units or less: C5 lies 16.6 sites (43 um)
 off the centre of the sheet, where a gradient of 1 percent per mm moves
 its weight by 0.07 LSB. ``build`` prints the centroid error of each
 capacitor in sites, from the centre of its block or sheet.
+
+MSB block
+---------
+
+The capacitance per MIM of an MSB unit depends on its surroundings. In
+the extraction of the first array a unit inside the block carried
+0.2234 fF of top-to-bottom wiring, a unit beside the dummy ring
+0.1955 fF, one at a corner of the ring 0.1655 fF, and a unit beside a
+tap about 0.9 fF more, where the tap's Metal5 island is on TOP. The MSB
+capacitors must agree per MIM within 0.01 percent of the MSB unit,
+because a spread of 0.01 percent gives a DNL and an INL of about
+0.09 LSB and 0.02 percent about 0.18 LSB (tests/extraction.test,
+extraction-2.7). The block therefore gives each capacitor its share of
+every kind of surroundings.
+
+The two taps stand at the upper left and the lower right corner of the
+block, each between the dummy ring and two spare sites, so no unit
+stands beside a tap. The tap at the upper left corner joins the bridge
+of the LTOP sheet (Wiring, below); the other keeps the block
+point-symmetric. The sides of the units that face the dummy ring are
+dealt to C2, C3 and C4 in proportion to their units. The outer column
+on each side holds C2 and three spare sites, and the upper and lower
+sites of the other columns hold C3 and C4 in turn, so that every side
+facing the ring belongs to the capacitor that needs it. C3, the
+capacitor of odd count, fills the centre column. Each other column holds
+the capacitor of its upper and lower sites and C2, interleaved evenly
+along its height, so no column holds more than two capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - units
+     - sides facing the ring
+     - sides per unit
+   * - C2
+     - 872
+     - 80
+     - 0.0917
+   * - C3
+     - 501
+     - 46
+     - 0.0918
+   * - C4
+     - 288
+     - 26
+     - 0.0903
+
+A corner site counts as two sides. The four taps' and spares' sides make
+up the rest of the 164. ``build`` tries up to five spare pairs at the
+foot of the outer column and keeps the count with the least spread of
+sides per unit (two pairs). Two taps with two spare neighbours each and
+the 1,661 units need 1,667 sites, one more pair than a block of 37 by
+45 holds, so the block is 39 by 43 with 14 spare sites and is 5.18 um
+wider a side than the first one. ``build`` prints the sides of each
+capacitor (RING_SIDES) and the taps (MSB_TAPS).
 
 Wiring
 ------
@@ -135,9 +196,13 @@ row and the lower row of the L horizontally, and the Cx and empty sites
 above the LSB capacitors of a column join the row above them. The
 lower ring row goes straight down to the VCM bus. The bridge units are
 joined on Metal3 in the same way, and a Metal2 line along the gaps
-between rows takes TOP from the bridge block across the gap to a tap
-of the MSB block, a site without a MIM whose Metal5 joins the TOP
-sheet through TopVia1.
+between rows takes TOP from the bridge block across the gap to the tap
+at the upper left corner of the MSB block, a site without a MIM whose
+Metal5 joins the TOP sheet through TopVia1. The line leaves the bridge
+block from its row nearest the tap, so it runs only a few um beside
+the sheet: with the tap at the lower left corner it ran 45 um down the
+gap beside the lines of C13 and C15 and coupled them to TOP by 0.072
+unit (Magic couples Metal2 edges up to 8 um apart).
 
 The TopMetal1 of the dummy ring goes down to the Metal4 frame through a
 strap along the upper edge of each MSB block. The frames of the sheet
@@ -160,13 +225,16 @@ for the area of the slots (below), and runs ``gledac build -extracted
 -slots``, which prints the figures below for each side and writes the
 trim that follows to build/cdac12.trim when Cp lies within the trim
 range of 30 units. ``make trim`` fails where it does not. The
-extraction reads build/trim/cdac12.gds, which ``make`` writes beside
-the array without its nofill layers. Magic reads the nofill layers back
-as obstructions on the metal planes and then drops the fringe and
-sidewall capacitance under them: the top-to-bottom parasitic of a unit
-is 0.179 fF with them and 0.223 fF without them in a flat extraction
-of a test sheet of 14 by 14 sites, while on the wafer these layers draw
-nothing.
+extraction reads build/gds/cdac12.gds, the array as drawn with its
+NoMetFiller marker, which is the layout that signoff extracts as well.
+``study/nofill_marker.sh`` extracts it once as drawn and once from a
+copy without the marker and compares every pair of nets: at commit
+578f1e0 the two netlists hold the same 5,294 pairs of nets with the
+same capacitance to the last digit (18,327.9853 fF of wiring in each)
+and the same MIMs. The first array drew the kit's nofill layers
+instead, and there the top-to-bottom parasitic of a unit was 0.179 fF
+with them and 0.223 fF without them in a flat extraction of a test
+sheet of 14 by 14 sites.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +251,10 @@ nothing.
    * - PER_MIM_FF_C2 .. C15
      - the same for each capacitor
      -
+   * - MSB_SPREAD_PERCENT, MSB_SPREAD_CAPS
+     - the largest less the least capacitance per MIM of C2, C3 and C4,
+       in percent of the MSB unit, and the two capacitors
+     - 0.01 percent
    * - TOP_COUPLING_WORST
      - the LSB capacitor with the largest direct coupling of its bottom
        plate to TOP, in MSB units
@@ -229,7 +301,7 @@ rules/array.py reports the area of these slots under each LTOP sheet
 out of Cp: 2,840.868 um2, 54.85 fF or 22.93 units a side. In a flat
 Magic extraction of a copy of the array (trim -14) whose Metal4 under
 the LTOPP sheet was cut free of VSS and labelled apart (doc/slot_cut.py
-on build/trim/cdac12.gds), LTOPP coupled 56.09 fF to that Metal4 and
+on the array of commit 2af1a60 without its nofill layers), LTOPP coupled 56.09 fF to that Metal4 and
 19.17 fF to the rest of VSS, so the area accounts for all but 1.24 fF
 of the coupling to the shield.
 
@@ -241,8 +313,8 @@ the figures of the steps bench on both netlists (doc/steps.rst).
 Figures
 ~~~~~~~
 
-``make measure`` at the revision that holds this document (trim -14,
-signoff 1.6c, 2026-12-25) gives the same figures on both sides.
+``make measure`` at commit 578f1e0 (trim -13, signoff 1.6c,
+2026-12-25) gives the same figures on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -250,31 +322,45 @@ signoff 1.6c, 2026-12-25) gives the same figures on both sides.
    * - figure
      - value
    * - capacitance per MIM, MSB and LSB
-     - 2.3897 fF and 2.3919 fF, +0.090 percent
+     - 2.38862 fF and 2.39188 fF, +0.137 percent, past the limit of
+       0.1 percent
    * - hand value
      - 2.404 fF: 2.168 fF of the MIM and 0.236 fF of top-to-bottom
        wiring of a unit inside a sheet (doc/cells.rst)
-   * - per MIM, C2 and C3
-     - 2.3884 fF and 2.3919 fF
+   * - per MIM, C2, C3 and C4
+     - 2.38861 fF, 2.38861 fF and 2.38866 fF
+   * - spread of C2 to C4
+     - 0.0020 percent, C4 against C3
    * - largest direct coupling to TOP
      - C6, 0.0011 unit
    * - LTOP to VSS
-     - 75.3 fF, 31.47 units, of which the slots are 54.85 fF
+     - 75.2 fF, 31.46 units, of which the slots are 54.85 fF
    * - CP_EXTRACTED
-     - 37.31 units: load 4.18, VSS 31.47, VCM 3.28, bridge 0.56, unit
-       ratio -2.18
+     - 36.05 units: load 4.18, VSS 31.46, VCM 3.16, bridge 0.56, unit
+       ratio -3.32
    * - Cp
-     - 14.38 units, less the slots (-22.93)
+     - 13.12 units, less the slots (-22.93)
    * - trim
-     - -14 units, residual -0.38 units, converged
+     - -13 units, residual -0.12 units, converged
 
-Cp of 14.38 units lies within the budget of 20 units: 4.18 of the
-load, 8.54 of the sheet's edges and its other couplings to VSS, 3.28
-of the Cx sites beyond their MIMs (1.64 before the trim: each of the 14
-sites without its MIM keeps 0.28 fF of wiring), 0.56 of the bridge,
-and -2.18 because the LSB unit is 0.090 percent larger than the MSB
-unit. The first pass, with trim 0, gave Cp 12.74 and a trim of -13;
-the second -14, and the third the same.
+Cp of 13.12 units lies within the budget of 20 units: 4.18 of the
+load, 8.53 of the sheet's edges and its other couplings to VSS, 3.16
+of the Cx sites beyond their MIMs (each of the 13 sites without its
+MIM keeps some wiring), 0.56 of the bridge, and -3.32 because the LSB
+unit is 0.137 percent larger than the MSB unit. The first pass of this
+block, drawn with the trim of -14 of the first array, gave Cp 13.23
+and a trim of -13; the second pass, drawn with -13, gave -13 again.
+
+The MSB unit is smaller than the LSB unit because 152 of the 1,661 MSB
+units face the dummy ring on at least one side, each side with about
+0.028 fF less wiring, while every LSB unit lies inside its sheet. The
+trim takes the difference into Cp (CP_RATIO), so the LSB weights hold,
+but the capacitance per MIM of the two arrays agrees only within
+0.137 percent against the limit of 0.1 percent, and that row stands in
+signoff/pending (gledac:build:per_mim_agreement). Ring dummies with
+their top plate on TOP would give every MSB unit the surroundings of a
+unit inside the block and meet it, at the cost of about 400 fF from
+TOP to VSS a side, which scales the range at TOP by about 8 percent.
 
 Rule checks
 -----------
@@ -316,16 +402,18 @@ every violation with its place.
      - VSS TopMetal1 at least 4.9 um from each LTOP sheet
    * - nofill, lef_obs
      - rules/array.py
-     - the nofill layers from Metal1 to TopMetal2, and the LEF's
-       obstruction on TopMetal2, over both arrays of each side
+     - the NoMetFiller marker (160/0) over every MIM and over both
+       arrays of each side, no layer of datatype 23 anywhere in the
+       layout, and the LEF's obstruction on TopMetal2 over the arrays
 
 ``gledac rules FILE.gds`` runs the first two on any layout. ``make rules``
 runs it on every leaf cell and on the array, and ``make test`` calls
 ``gledac check``. On the revision that holds this document (``bin/gledac
-check -only rules``, 2026-12-25) every check passes: the farthest N+
-area lies 3.74 um from a tie in the array and in both switch cells, each
-MSB block has 168 ring sites and each LTOP sheet 245, the 10,227 um2 of
-gaps are covered, and VSS TopMetal1 keeps 4.9 um from LTOP. The planted
+check -only rules`` at commit 578f1e0, 2026-12-25) every check passes:
+the farthest N+ area lies 3.74 um from a tie in the array and in both
+switch cells, each MSB block has 168 ring sites and each LTOP sheet
+245, the 10,254 um2 of gaps are covered, VSS TopMetal1 keeps 4.9 um
+from LTOP, and the marker covers every MIM. The planted
 faults missing_dummy_ring (the ring sites without their MIMs) and
 missing_shield (no Metal4 frame) are caught by ``gledac check -only
 rules`` in the faults check of ``signoff run``.

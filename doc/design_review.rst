@@ -31,16 +31,19 @@ First review
        carries 0.03 to 0.07 fF less than one inside it, so the tiler must
        balance edge units
      - LVS and extraction of ``cdac_unit``, ``cdac_bridge`` and
-       ``cdac_abut`` in ``signoff run``. The comparison of the
-       capacitance per MIM within 0.1 percent is part of ``gledac
-       build`` (pending: gledac:build)
+       ``cdac_abut`` in ``signoff run``; ``make measure`` compares the
+       capacitance per MIM of the two arrays within 0.1 percent
+       (tests/extraction.test, extraction-2.2, 2.3). The tiled array reads
+       0.137 percent, because the MSB units that face the dummy ring carry
+       less wiring than those inside (pending:
+       gledac:build:per_mim_agreement)
    * - 2
      - a trim read from the last extraction is missing in a clean
        checkout, and a silent Cp of zero gives 5 LSB of INL
      - high
      - the trim is a committed view with a ``[[rebuilt]]`` entry, and a
        missing or unreadable extraction is an error
-     - cells/cdac12.trim (-14 units) and the ``rebuilt`` check of
+     - cells/cdac12.trim (-13 units) and the ``rebuilt`` check of
        ``signoff run``; tests/extraction.test (extraction-1.*, 4.*)
    * - 3
      - the LSB node passes 1.4 V at ff_hot once decisions carry the
@@ -261,7 +264,7 @@ Found during the work
        trim range; a 2D field solve of the slot gives 1/4,000 of the plate
      - high
      - ``gledac build -slots`` leaves the plate on the slot area that
-       rules/array.py measures out of Cp (14.38 units, trim -14), and
+       rules/array.py measures out of Cp (13.12 units, trim -13), and
        signoff's netlist, which keeps it, stands in signoff/pending as a
        fault of the tool
      - tests/extraction.test (extraction-4.3 to 4.8), tests/array_rules.test
@@ -274,9 +277,10 @@ Found during the work
        0.73 LSB, so DNL stays near 1 LSB and 2 codes go missing at ff_hot
        even without the slot plate
      - high
-     - not mended; the per-MIM figure of each capacitor is printed by
-       ``make measure``
-     - pending: cdac12:spec:missing_codes
+     - the ring sides are dealt in proportion and the taps stand between
+       spare sites (case 25 below)
+     - ``make measure`` (MSB_SPREAD_PERCENT, 0.0020 percent a side);
+       tests/extraction.test (extraction-6.2)
 
 Review of the change to pitch, LTOP load and keep-out
 -----------------------------------------------------
@@ -317,11 +321,13 @@ Review of the change to pitch, LTOP load and keep-out
    * - 17
      - metal or fill over the LTOP sheet after sign-off changes Cp
      - high
-     - nofill layers from Metal1 to TopMetal2 and an OBS on TopMetal2
-       over both arrays, required by the rule check and stated in the
-       datasheet
-     - not built yet (pending: gledac:build,
-       gledac:rules:dummy_ring_and_shield, gledac:datasheet)
+     - the kit's NoMetFiller marker over both arrays, which the kit's
+       fill scripts honour on Metal1 to TopMetal2, and an OBS on
+       TopMetal2 in the LEF, both required by the rule check and stated
+       in the datasheet
+     - rules/array.py (nofill, lef_obs) in ``gledac check``;
+       tests/array_rules.test (array_rules-7.*, 8.1). The datasheet is
+       not written yet (pending: gledac:datasheet)
    * - 18
      - a landing pulled to the MIM edge encloses the Vmim by only
        0.365 um, under TV1.d
@@ -370,3 +376,41 @@ Review of the change to pitch, LTOP load and keep-out
        about 5 s a run against 5 min for the whole netlist, with steps
        equal within 0.17 percent at tt (doc/steps.rst). The settle
        bench is not written (pending: cdac12:spec:settle_c*)
+
+Review of the change to the MSB surroundings and the extraction
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or issue part
+   * - 25
+     - the kit's per-layer nofill layers (datatype 23) are read by Magic
+       as obstructions, so every sidewall and fringe beside them drops
+       from the extraction
+     - high
+     - the tiler draws the kit's NoMetFiller marker (160/0) over the
+       arrays in place of the nofill layers; Magic reads it onto its
+       comment plane and extracts the metal as drawn
+     - rules/array.py (nofill: the marker over every MIM and array, no
+       datatype 23 drawn), tests/array_rules.test (array_rules-7.1 to
+       7.4); ``study/nofill_marker.sh``, whose extractions with and
+       without the marker agree in every net pair (doc/array.rst)
+   * - 30
+     - a spread of 0.02 percent per MIM between C2, C3 and C4 gives a
+       DNL of 0.175 LSB and an INL of 0.17 LSB in a SAR model, not the
+       0.1 LSB that the plan gave
+     - low
+     - the spread is held within 0.01 percent of the MSB unit; the
+       sides that face the dummy ring are dealt to C2, C3 and C4 in
+       proportion to their units (80, 46 and 26 sides), and no unit
+       stands beside a tap
+     - ``make measure`` prints MSB_SPREAD_PERCENT (0.0020 percent on
+       each side); tests/extraction.test (extraction-2.4 to 2.7, the SAR
+       model at 0.01 and 0.02 percent, and 6.2 on the extraction);
+       tests/array.test (array-1.16, 1.17)

@@ -2,7 +2,7 @@
 # LTOPP sheet cut free of VSS by a slit of 0.4 um, 0.6 um outside the
 # sheet's TopMetal1, and labelled SHLDP, so that Magic gives the coupling
 # of LTOPP to that Metal4 apart from VSS (doc/array.rst, slots). Run with
-#   klayout -b -r doc/slot_cut.py -rd src=build/trim/cdac12.gds -rd dst=OUT.gds
+#   klayout -b -r doc/slot_cut.py -rd src=build/gds/cdac12.gds -rd dst=OUT.gds
 # and extract OUT.gds flat in Magic with the kit's magicrc: gds read,
 # load cdac12, extract all, ext2spice cthresh 0, ext2spice.
 import pya

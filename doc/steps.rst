@@ -21,10 +21,15 @@ the resistors are collapsed, so each net is one node; the transistors
 of the switches are dropped; and any net that is neither floating nor a
 port of the bench is static and goes to VSS. Parallel wiring
 capacitors between two nets are summed. From the extraction of the
-array it keeps 8,190 of 8,526 cap_cmim and 45 summed capacitors, and
-drops 94,738 resistors and 4,856 transistors. It then runs
+array at commit 578f1e0 it keeps 8,188 of 8,524 cap_cmim and 45 summed
+capacitors, and drops 95,485 resistors and 4,856 transistors. It then runs
 benches/steps.sp on that subcircuit in the run folder with one ngspice
-thread and ``option klu``.
+thread and ``option klu``. With ``-slots REPORT`` the command takes
+the plate that the extraction books from each LTOP through the Metal5
+slots to the Metal4 shield (the slot area of the report of
+rules/array.py at 19.309 aF/um2) out of that LTOP's capacitance to VSS
+before the run (``gledac::steps::take_slots``), and refuses a plate
+larger than that capacitance.
 
 The deck drives the bottom plates as the switch cells do for D = 1
 (VSS on side P, REF on side N) and S with them; REF follows the supply
@@ -89,26 +94,64 @@ SAR loop reads INL 7.88 and 7.81 LSB from them. The whole netlist took
 The schematic against a hand calculation: tests/steps.test runs the
 bench on the schematic netlist at tt (gledac build's netlist with the
 capacitor cells, the kit's typical cap_cmim of 2.16775 fF, and the
-committed trim of -14 units). The charge balance of the two floating
-nodes of one side, with 1,663 units on TOP, 1,814.6 on LTOP (the load
-counted as 4.63 units) and Cs = 608, gives 843.0163 LSB for C2 and
-0.97050 LSB for C15; the bench gives 843.0161 and 0.9705, and the test
-holds them within 5e-4. The claimed weights hold within 0.32 percent
-there (C15). The schematic reads DNL 1.00 and INL 2.11 LSB: it has none
-of the layout's Cp, which the trim takes out of Cx. C13 and C14 swapped
-give 100.6 percent on C14, and C9 drawn twice its size 94.2 percent on
-C9, both past the limit of 2 percent.
+committed trim of -13 units). The charge balance of the two floating
+nodes of one side, with 1,675 units on TOP (C2 to C4 and the 14
+spares), 1,815.6 on LTOP (the load counted as 4.63 units) and Cs = 608,
+gives 838.2430 LSB for C2 and 0.96461 LSB for C15; the bench run by
+hand on that netlist at commit 578f1e0 gives 838.2426 and 0.9647, and
+the test holds them within 5e-4. The claimed weights hold within 0.29
+percent there (C15). The schematic reads DNL 0.99 and INL 1.88 LSB with
+no missing code: it has none of the layout's Cp, which the trim takes
+out of Cx. C13 and C14 swapped give 100.6 percent on C14, and C9 drawn
+twice its size 94.2 percent on C9, both past the limit of 2 percent.
 
-The bench on the extraction of ``make measure`` with the trim of -14
-units, at tt (``benches/steps.tcl`` with signoff's tt header, by hand):
-weight_err_max 0.79 percent, dnl_max 0.988 LSB, inl_max 5.20 LSB, no
-missing code. signoff's extraction books 22.93 units of Cp through the
-gaps of Metal5 that the trim leaves out (doc/array.rst); the same
-reduced netlist with that plate taken off LTOP to VSS (54.85 fF a side)
-gives weight_err_max 0.09 percent, dnl_max 0.973 LSB and inl_max 1.03
-LSB. DNL stays near 1 LSB in both: the MSB capacitors differ in their
-capacitance per MIM (2.3884 fF for C2 against 2.3919 fF for C3), and
-0.15 percent of C3 is 0.73 LSB.
+The stand-in: signoff's extraction books 22.93 units of Cp through
+the gaps of Metal5 that the trim leaves out (doc/array.rst), so the
+bench is also run with ``-slots`` on the same extraction, with that
+plate (54.85 fF a side) taken off LTOP. ``study/standin.sh`` runs
+``make measure`` and then the bench with ``-slots`` at each corner
+through ``signoff sim`` and study/standin.toml. The netlist that
+``signoff sim`` extracts reduces to the same capacitors as the one of
+``make measure`` (8,188 cap_cmim and 45 equal couplings). At commit
+3cb6996 (signoff 1.6c, 2026-12-25) it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dnl_max
+     - inl_max
+     - missing_codes
+     - weight_err_max
+   * - tt
+     - 0.039 LSB
+     - 0.043 LSB
+     - 0
+     - 0.06 percent
+   * - ss_cold
+     - 0.074 LSB
+     - 0.180 LSB
+     - 0
+     - 0.09 percent
+   * - ff_hot
+     - 0.172 LSB
+     - 0.293 LSB
+     - 0
+     - 0.06 percent
+
+Each corner meets the limits of 1 LSB of DNL, 2 LSB of INL and no
+missing code. The first array, whose MSB capacitors differed by 0.146
+percent per MIM, read DNL 0.97 to 1.0 LSB, INL 1.03, 0.94 and 1.23 LSB
+and 2 missing codes at ff_hot on the same kind of netlist; its
+difference came from the surroundings of the MSB units (doc/array.rst,
+MSB block), which now agree within 0.0020 percent. The gain, the sum of
+the steps over that of the p_i, reads 0.855 at tt, where signoff's
+netlist of the first array read 0.932, because its nofill layers hid
+part of TOP's capacitance to VSS: in the reductions of the first
+array's extractions TOPP carried 169.2 fF to VSS with the nofill layers
+and 575.2 fF without them, and it carries 579.7 fF now, most of it from
+the bridge's Metal5 plates, which are on TOP. That capacitance scales
+the range at TOP and not the weights.
 
 Results
 -------
