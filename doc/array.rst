@@ -313,7 +313,7 @@ the figures of the steps bench on both netlists (doc/steps.rst).
 Figures
 ~~~~~~~
 
-``make measure`` at commit 578f1e0 (trim -13, signoff 1.6c,
+``make measure`` at commit 2b4a5a2 (trim -13, signoff 1.6c,
 2026-12-25) gives the same figures on both sides.
 
 .. list-table::
@@ -322,34 +322,36 @@ Figures
    * - figure
      - value
    * - capacitance per MIM, MSB and LSB
-     - 2.38862 fF and 2.39188 fF, +0.137 percent, past the limit of
+     - 2.38861 fF and 2.39188 fF, +0.137 percent, past the limit of
        0.1 percent
    * - hand value
      - 2.404 fF: 2.168 fF of the MIM and 0.236 fF of top-to-bottom
        wiring of a unit inside a sheet (doc/cells.rst)
    * - per MIM, C2, C3 and C4
-     - 2.38861 fF, 2.38861 fF and 2.38866 fF
+     - 2.38861 fF, 2.38859 fF and 2.38866 fF
    * - spread of C2 to C4
-     - 0.0020 percent, C4 against C3
+     - 0.0028 percent, C4 against C3
    * - largest direct coupling to TOP
      - C6, 0.0011 unit
    * - LTOP to VSS
      - 75.2 fF, 31.46 units, of which the slots are 54.85 fF
    * - CP_EXTRACTED
-     - 36.05 units: load 4.18, VSS 31.46, VCM 3.16, bridge 0.56, unit
-       ratio -3.32
+     - 36.04 units: load 4.18, VSS 31.46, VCM 3.16, bridge 0.56, unit
+       ratio -3.33
    * - Cp
-     - 13.12 units, less the slots (-22.93)
+     - 13.11 units, less the slots (-22.93)
    * - trim
-     - -13 units, residual -0.12 units, converged
+     - -13 units, residual -0.11 units, converged
 
-Cp of 13.12 units lies within the budget of 20 units: 4.18 of the
+Cp of 13.11 units lies within the budget of 20 units: 4.18 of the
 load, 8.53 of the sheet's edges and its other couplings to VSS, 3.16
 of the Cx sites beyond their MIMs (each of the 13 sites without its
-MIM keeps some wiring), 0.56 of the bridge, and -3.32 because the LSB
+MIM keeps some wiring), 0.56 of the bridge, and -3.33 because the LSB
 unit is 0.137 percent larger than the MSB unit. The first pass of this
 block, drawn with the trim of -14 of the first array, gave Cp 13.23
-and a trim of -13; the second pass, drawn with -13, gave -13 again.
+and a trim of -13; the second pass, drawn with -13, gave -13 again
+(Cp 13.12 before the TopVia1 of the upper left tap was moved below its
+stack, 13.11 after).
 
 The MSB unit is smaller than the LSB unit because 152 of the 1,661 MSB
 units face the dummy ring on at least one side, each side with about
@@ -437,8 +439,7 @@ Figures
 -------
 
 The figures come from ``bin/gledac build`` and ``signoff run
-signoff/cdac12.toml --only drc,lvs,pex,lef`` on the revision that holds
-this document (signoff 1.6c, 2026-12-25).
+signoff/cdac12.toml`` at commit 2b4a5a2 (signoff 1.6c, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -446,11 +447,11 @@ this document (signoff 1.6c, 2026-12-25).
    * - figure
      - value
    * - size
-     - 490.24 um by 197.04 um
+     - 500.60 um by 197.04 um
    * - area
-     - 96,597 um2, against 100,000 um2
+     - 98,638 um2, against 100,000 um2
    * - MIMs
-     - 8,526 (4,263 a side)
+     - 8,524 (4,262 a side)
    * - DRC (kit deck)
      - no violation
    * - LVS

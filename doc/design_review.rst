@@ -264,7 +264,7 @@ Found during the work
        trim range; a 2D field solve of the slot gives 1/4,000 of the plate
      - high
      - ``gledac build -slots`` leaves the plate on the slot area that
-       rules/array.py measures out of Cp (13.12 units, trim -13), and
+       rules/array.py measures out of Cp (13.11 units, trim -13), and
        signoff's netlist, which keeps it, stands in signoff/pending as a
        fault of the tool
      - tests/extraction.test (extraction-4.3 to 4.8), tests/array_rules.test
@@ -279,7 +279,7 @@ Found during the work
      - high
      - the ring sides are dealt in proportion and the taps stand between
        spare sites (case 25 below)
-     - ``make measure`` (MSB_SPREAD_PERCENT, 0.0020 percent a side);
+     - ``make measure`` (MSB_SPREAD_PERCENT, 0.0028 percent a side);
        tests/extraction.test (extraction-6.2)
 
 Review of the change to pitch, LTOP load and keep-out
@@ -410,7 +410,7 @@ Review of the change to the MSB surroundings and the extraction
        sides that face the dummy ring are dealt to C2, C3 and C4 in
        proportion to their units (80, 46 and 26 sides), and no unit
        stands beside a tap
-     - ``make measure`` prints MSB_SPREAD_PERCENT (0.0020 percent on
+     - ``make measure`` prints MSB_SPREAD_PERCENT (0.0028 percent on
        each side); tests/extraction.test (extraction-2.4 to 2.7, the SAR
        model at 0.01 and 0.02 percent, and 6.2 on the extraction);
        tests/array.test (array-1.16, 1.17)

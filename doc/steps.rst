@@ -113,7 +113,7 @@ plate (54.85 fF a side) taken off LTOP. ``study/standin.sh`` runs
 through ``signoff sim`` and study/standin.toml. The netlist that
 ``signoff sim`` extracts reduces to the same capacitors as the one of
 ``make measure`` (8,188 cap_cmim and 45 equal couplings). At commit
-3cb6996 (signoff 1.6c, 2026-12-25) it gives:
+2b4a5a2 (signoff 1.6c, 2026-12-25) it gives:
 
 .. list-table::
    :header-rows: 1
@@ -127,10 +127,10 @@ through ``signoff sim`` and study/standin.toml. The netlist that
      - 0.039 LSB
      - 0.043 LSB
      - 0
-     - 0.06 percent
+     - 0.07 percent
    * - ss_cold
      - 0.074 LSB
-     - 0.180 LSB
+     - 0.184 LSB
      - 0
      - 0.09 percent
    * - ff_hot
@@ -144,7 +144,7 @@ missing code. The first array, whose MSB capacitors differed by 0.146
 percent per MIM, read DNL 0.97 to 1.0 LSB, INL 1.03, 0.94 and 1.23 LSB
 and 2 missing codes at ff_hot on the same kind of netlist; its
 difference came from the surroundings of the MSB units (doc/array.rst,
-MSB block), which now agree within 0.0020 percent. The gain, the sum of
+MSB block), which now agree within 0.0028 percent. The gain, the sum of
 the steps over that of the p_i, reads 0.855 at tt, where signoff's
 netlist of the first array read 0.932, because its nofill layers hid
 part of TOP's capacitance to VSS: in the reductions of the first
@@ -156,10 +156,9 @@ the range at TOP and not the weights.
 Results
 -------
 
-``signoff run signoff/cdac12.toml`` in the ``.ci/run`` of commit 2af1a60
-on a fresh clone (signoff 1.6c, 2026-12-25), on signoff's netlist, which keeps
-the plate through the slots and lacks the fringe under the nofill
-layers (signoff/pending, gledac:tool:*):
+``signoff run signoff/cdac12.toml`` at commit 2b4a5a2 (signoff 1.6c,
+2026-12-25), on signoff's netlist, which keeps the plate through the
+slots (signoff/pending, gledac:tool:slot_coupling):
 
 .. list-table::
    :header-rows: 1
@@ -170,58 +169,31 @@ layers (signoff/pending, gledac:tool:*):
      - missing_codes
      - weight_err_max
    * - tt
-     - 1.0 LSB
-     - 4.44 LSB
-     - 2
-     - 0.68 percent
-   * - ss_cold
-     - 1.0 LSB
-     - 3.88 LSB
-     - 2
-     - 0.59 percent
-   * - ff_hot
-     - 1.0 LSB
-     - 5.10 LSB
-     - 2
+     - 0.988 LSB
+     - 5.13 LSB
+     - 0
      - 0.78 percent
-
-A missing code has a DNL of -1, so dnl_max reads 1.0 LSB and meets its
-limit while missing_codes fails. Of 20 mismatch samples at tt, 18 have
-dnl_max of at most 1 LSB (mc_dnl_yield 0.9, a stretch row). The same
-reduced netlist from ``make measure``'s extraction with the slot plate
-taken off LTOP gives:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - dnl_max
-     - inl_max
-     - missing_codes
-     - weight_err_max
-   * - tt
-     - 0.973 LSB
-     - 1.03 LSB
-     - 0
-     - 0.09 percent
    * - ss_cold
-     - 0.934 LSB
-     - 0.94 LSB
+     - 0.992 LSB
+     - 4.54 LSB
      - 0
-     - 0.08 percent
+     - 0.70 percent
    * - ff_hot
-     - 1.0 LSB
-     - 1.23 LSB
-     - 2
-     - 0.11 percent
+     - 0.988 LSB
+     - 5.82 LSB
+     - 0
+     - 0.88 percent
+
+The 22.93 units of Cp that the plate adds to each LTOP, and that no
+trim compensates, lower the LSB weights against the MSB ones as a short
+bridge does: the redundancy turns that into INL and into codes just
+under 2 LSB wide, so dnl_max reads near 1 LSB. The stand-in above, on
+the same extraction without the plate, meets every row. No code is missing at any corner. Of 20 mismatch samples at tt, 19
+have dnl_max of at most 1 LSB (mc_dnl_yield 0.95, a stretch row).
 
 The planted fault bridge_one_unit_short (one of the 152 bridge units
 of each side without its four MIMs, in netlist and layout) reads INL
-7.18 LSB at tt, 6.63 at ss_cold and 7.86 at ff_hot, and dnl_max 0.984,
-0.984 and 0.981 LSB: the DNL entry does not catch it, as the plan
-predicts, and the INL entry cannot yet, since inl_max fails without the
-fault too.
-
-In that run the 23 runs of the steps bench (three corners and 20
-mismatch samples at tt) took 333 s of run time on two cores, within
-206 s from the first to the last, and the spec check as a whole 530 s.
+7.89 LSB at tt, 7.31 at ss_cold and 8.59 at ff_hot, and dnl_max 0.981,
+0.984 and 0.981 LSB in the same run: the DNL entry does not catch it, as
+the plan predicts, and the INL entry cannot yet, since inl_max fails
+without the fault too.

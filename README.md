@@ -2,7 +2,7 @@
 
 gledac sizes redundant split-capacitor DACs for SAR converters on IHP SG13G2 and draws the array in Magic. It evaluates the unified description of redundant SAR conversion in the thesis on SAR ADCs with digital redundancy (sections 3 and 5) and is run from tclsh. The first design is `cdac12`, a 12-bit, 15-cycle differential array with merged-capacitor switching, built from 1.2 V sg13_lv devices and unit `cap_cmim` capacitors.
 
-The whole differential array (doc/array.rst) is planned by `gledac build` and drawn from the capacitor leaf cells (doc/cells.rst) and the bottom-plate switch (doc/switch.rst). It passes DRC, LVS, extraction and the project's own rule checks, and the switch is characterised at three corners. The behavioural SAR loop (doc/sar.rst) is written. The MSB block deals the sides that face its dummy ring to C2, C3 and C4 in proportion to their units and keeps its taps between spare sites, so the three capacitors agree per MIM within 0.002 percent in the extraction. The arrays carry the kit's NoMetFiller marker, under which Magic extracts the metal as drawn. The LTOP trim of -13 units is drawn for Cp of 13.1 units, which leaves out the 22.9 units that Magic's extraction books through the 0.24 um gaps of Metal5 and that a field solve of those slots does not find (doc/array.rst). The steps bench (doc/steps.rst) gives DNL, INL and the missing codes at three corners, on signoff's netlist and with the slot plate taken off. The settle, excursion and noise benches are not written yet. Every item that is still open is listed in signoff/pending.
+The whole differential array (doc/array.rst) is planned by `gledac build` and drawn from the capacitor leaf cells (doc/cells.rst) and the bottom-plate switch (doc/switch.rst). It passes DRC, LVS, extraction and the project's own rule checks, and the switch is characterised at three corners. The behavioural SAR loop (doc/sar.rst) is written. The MSB block deals the sides that face its dummy ring to C2, C3 and C4 in proportion to their units and keeps its taps between spare sites, so the three capacitors agree per MIM within 0.003 percent in the extraction. The arrays carry the kit's NoMetFiller marker, under which Magic extracts the metal as drawn. The LTOP trim of -13 units is drawn for Cp of 13.1 units, which leaves out the 22.9 units that Magic's extraction books through the 0.24 um gaps of Metal5 and that a field solve of those slots does not find (doc/array.rst). The steps bench (doc/steps.rst) gives DNL, INL and the missing codes at three corners, on signoff's netlist and with the slot plate taken off. The settle, excursion and noise benches are not written yet. Every item that is still open is listed in signoff/pending.
 
 ## Commands
 
