@@ -187,10 +187,13 @@ test extraction-2.5 {the greatest and the least per MIM are picked from unequal 
     set result
 } -result {C2 C4 0.829 C4 C2 0.832 C4 C3 0.831}
 
-test extraction-2.6 {an MSB capacitor without its MIMs in the extraction is an error, never a spread of zero} -body {
+test extraction-2.6 {an MSB capacitor without its MIMs, or a garbled line, in the extraction is an error, never a spread of zero} -body {
+    set result {}
     set text [string map {" BP3__b5 " " BP9__b5 " " BP3__b6 " " BP9__b6 "} [msb_netlist 0.2 0.2 0.2]]
-    measure_three $text
-} -returnCodes error -result {the extracted netlist has no MIM from TOPP to BP3}
+    lappend result [catch {measure_three $text} message] $message
+    set text [string map {"CwBP3 TOPP__pBP3 BP3 " "CwBP3 TOPP__pBP3 BP3 x"} [msb_netlist 0.2 0.2 0.2]]
+    lappend result [catch {measure_three $text} message] [regsub {^.*extracted.spice} $message {}]
+} -result {1 {the extracted netlist has no MIM from TOPP to BP3} 1 {:18: a capacitor needs two nodes and a value, got "CwBP3 TOPP__pBP3 BP3 x0.400000000f"}}
 
 # The spread limit against the SAR model (case 30 of the design review):
 # C2 off by the whole spread from C3 and C4, which gives the largest

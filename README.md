@@ -54,7 +54,7 @@ AREA_UM2 = 98638
 
 ## Tools
 
-The build needs tclsh 8.6 with tcllib, GNU make, Magic and the IHP SG13G2 kit. It reads the kit from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` at /opt/pdk unless it is set, and stops with an error naming the path when the kit is missing there. The tcltest suite also runs Magic and ngspice, so it needs both on the path. `make test` takes about 21 minutes on two cores, most of it in the benches (530 s, of which the 23 runs of the steps bench take 333 s of run time), the planted faults (277 s), the DRC of the array (180 s) and the tcltest suite (20.8 minutes in a `.ci/run` of commit 2af1a60 on a fresh clone held to two cores, with an empty HOME). Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
+The build needs tclsh 8.6 with tcllib, GNU make, Magic and the IHP SG13G2 kit. It reads the kit from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` at /opt/pdk unless it is set, and stops with an error naming the path when the kit is missing there. The tcltest suite also runs Magic and ngspice, so it needs both on the path. `make test` takes about 25 minutes on two cores, most of it in the benches (651 s, of which the 23 runs of the steps bench take 460 s of run time), the planted faults (326 s), the DRC of the array (229 s) and the tcltest suite (24.7 minutes in a `.ci/run` of commit c868eca on a fresh clone held to two cores, with an empty HOME). Sign-off needs `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck, Magic extraction, netgen and ngspice. `signoff` is a tool this project needs and does not contain.
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/cdac12.toml`, means that the design is signed off. While items are open the last line reads `SIGNOFF OPEN`, and each open item stands in signoff/pending with its reason. The specification is signoff/cdac12.limits.toml, copied unchanged from the project's lock.
 
