@@ -60,10 +60,15 @@ proc gledac::tile::ports {labels} {
 proc gledac::tile::keepout {boxes} {
     variable keepout
     set keepout $boxes
+    over $boxes paint fillblock
+}
+
+# paint or erase one layer in each box {x0 y0 x1 y1}
+proc gledac::tile::over {boxes action layer} {
     foreach bounds $boxes {
         lassign $bounds x0 y0 x1 y1
         box values ${x0}um ${y0}um ${x1}um ${y1}um
-        paint fillblock
+        $action $layer
     }
 }
 
@@ -78,15 +83,7 @@ proc gledac::tile::finish {name} {
     cd build/mag
     save $name
     cd ../..
-    foreach bounds $keepout {
-        lassign $bounds x0 y0 x1 y1
-        box values ${x0}um ${y0}um ${x1}um ${y1}um
-        paint obsm7
-    }
+    over $keepout paint obsm7
     lef write build/lef/$name.lef.tmp -hide
-    foreach bounds $keepout {
-        lassign $bounds x0 y0 x1 y1
-        box values ${x0}um ${y0}um ${x1}um ${y1}um
-        erase obsm7
-    }
+    over $keepout erase obsm7
 }
