@@ -45,11 +45,13 @@ Ports
    * - REF
      - Metal3, left edge
      - in
-     - reference R
+     - reference R, driven from a source of at most 50 Ohm, such as a
+       buffer, and not from a bare tap of a resistor string
    * - VCM
      - Metal3, left edge
      - in
-     - common mode, R/2; also the bottom plates of C0 and Cx
+     - common mode, R/2, driven as REF; also the bottom plates of C0
+       and Cx
    * - VDD, VSS
      - Metal3, left edge
      - supply

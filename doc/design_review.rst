@@ -142,8 +142,9 @@ First review
      - eq. (19) counts one side, so a check against it on cdac12 is off
        by 1.7 to 3.4 times
      - medium
-     - e_cr2 is per side, and the hand value comes from a charge model
-       of the array as wired (583.84 C R^2 per side at px = 39)
+     - e_cr2 is per side, and a charge model of the array as wired
+       gives 583.84 C R^2 per side at px = 39; it counts the MIMs
+       alone, not the bottom-plate wiring (doc/sizing.rst)
      - tests/split.test (split-4.1 holds the model to eq. (19) per side
        and for both sides, split-4.2). The energy bench is not written,
        and switching_energy is a stretch row that signoff prints as not
@@ -281,6 +282,12 @@ Found during the work
        spare sites (case 25 below)
      - ``make measure`` (MSB_SPREAD_PERCENT, 0.0028 percent a side);
        tests/extraction.test (extraction-6.2)
+   * - 11
+     - documents took the switch bench's load for the array's, named no
+       source for REF and VCM, and the energy model omitted the wiring
+     - medium
+     - stated in doc/switch.rst, doc/array.rst (Ports), doc/sizing.rst
+     - none; no bench runs the array's return to VCM
 
 Review of the change to pitch, LTOP load and keep-out
 -----------------------------------------------------

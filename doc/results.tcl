@@ -287,7 +287,19 @@ proc table {header records} {
     return $lines
 }
 
+# a sentence under the table for each row measured on a load other than
+# the drawn array's, printed when the row is in the table
+set caveats {
+    switch_tau {
+        "``switch_tau`` is measured on the load of benches/switch.sp, 8 units"
+        "and 1.23 fF per unit to VSS a finger, and fails with the load of the"
+        "drawn array, whose bottom-plate wiring makes the return to VCM at"
+        "ss_cold slower than 8 ns (doc/switch.rst, Sizing)."
+    }
+}
+
 proc document {report specs values folder config commit} {
+    global caveats
     set name [dict get $report name]
     set worst [worst_of $values $specs]
     set measured [dict create]
@@ -330,6 +342,11 @@ proc document {report specs values folder config commit} {
         "limit from [shown $config], and the worst value of each row is marked." \
         "A netlist of layout is the one extracted from the layout." ""
     lappend lines {*}[table {row corner value unit limit status netlist worst} $records] ""
+    dict for {row sentence} $caveats {
+        if {[dict exists $measured $row]} {
+            lappend lines {*}$sentence ""
+        }
+    }
     lappend lines "Rows not measured" "-----------------" ""
     if {[llength $open]} {
         lappend lines "The report gives the following reason for each row that has no value." ""

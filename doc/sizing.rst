@@ -105,9 +105,11 @@ than 0.1 C R^2 from 101 inputs on (583.92 at 101 inputs, 583.84 at
 4001), and 101 is the least count that the command takes. The energy
 model gives 341.08 C R^2 per side on the non-split binary 12-bit array,
 as eq. (19) does, and 682.17 for both sides. For
-``cdac12`` it gives 583.84 per side, the hand value for the energy
-testbench. The specification's stretch row of 341 per side is therefore
-not expected to be met.
+``cdac12`` it gives 583.84 per side. The model counts the charge of
+the MIMs alone and leaves out the bottom-plate wiring of the drawn
+array, which REF charges too, so the array draws more from REF than
+the model gives. The specification's stretch row of 341 per side is
+therefore not expected to be met.
 
 Unit and area
 -------------

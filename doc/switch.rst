@@ -201,18 +201,28 @@ when BOT is near VCM, so it sets the finger count.
      -
      - 28 cells
 
-The time constant of BOT returning to VCM must stay below 8 ns at
-ss_cold, so that each step settles within half of the 50 ns cycle. By
-hand it is the resistance of the VCM gate of one finger times the load
-of that finger. The load is 8 units of the MIM (2.37 fF each at the wcs
+The VCM path returns the bottom plates to VCM at reset, so its time
+constant sets the least sampling time; the steps of a conversion go from
+VCM to REF or VSS through the other two paths. The specification holds
+this time constant below 8 ns at ss_cold (``switch_tau``). By hand it is
+the resistance of the VCM gate of one finger times the load of that
+finger. The bench's load is 8 units of the MIM (2.37 fF each at the wcs
 corner) and 1.23 fF per unit to VSS (the extracted unit cell and about
 0.5 fF of routing), 28.8 fF in all. The testbench measures 179 kOhm for
 the VCM gate of one finger at ss_cold (``small_r_vcm`` with BOT 15 mV
 above VCM, in the ``make test`` run at commit fce7941), which gives
 about 5.2 ns. The hand estimate leaves out the junction and overlap
 capacitance of the four devices at BOT. The same run measures 5.90 ns
-for ``cdac_sw109`` at ss_cold, the worst time constant of all corners
-(doc/results.rst).
+for ``cdac_sw109`` on that load at ss_cold, the worst time constant of
+all corners (doc/results.rst).
+
+The 8 units and 1.23 fF per unit are the bench's load, not the drawn
+array's. The bottom-plate wiring of the array, to VSS and to the
+neighbouring bottom-plate lines, is several times the 0.5 fF per unit
+of the bench, and with it the return to VCM at ss_cold is slower than
+8 ns. ``switch_tau`` therefore holds for the bench's load alone and
+fails for the array. No bench of the project runs the return to VCM on
+the extracted array.
 
 Layout
 ------
