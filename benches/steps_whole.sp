@@ -4,7 +4,9 @@ cdac12 steps through the switches: the steps bench on the whole netlist of the a
 * and resistances, to compare with the capacitors alone: benches/steps.tcl
 * -whole writes header.spice and copies the netlist to cdac12.spice in
 * the run folder and runs this deck there. Each capacitor takes 20 ns,
-* so that its plates settle back at VCM (0.53 ns at tt) before the next.
+* so that its plates settle back at VCM before the next. The 0.53 ns of
+* benches/switch.sp at tt is the time constant on that bench's load; the
+* bottom-plate wiring of the array makes the return slower.
 .include header.spice
 .include cdac12.spice
 .option klu

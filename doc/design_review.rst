@@ -287,7 +287,7 @@ Found during the work
        source for REF and VCM, and the energy model omitted the wiring
      - medium
      - stated in doc/switch.rst, doc/array.rst (Ports), doc/sizing.rst
-     - none; no bench runs the array's return to VCM
+     - none; no bench measures the array's return to VCM
 
 Review of the change to pitch, LTOP load and keep-out
 -----------------------------------------------------

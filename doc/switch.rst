@@ -221,8 +221,8 @@ array's. The bottom-plate wiring of the array, to VSS and to the
 neighbouring bottom-plate lines, is several times the 0.5 fF per unit
 of the bench, and with it the return to VCM at ss_cold is slower than
 8 ns. ``switch_tau`` therefore holds for the bench's load alone and
-fails for the array. No bench of the project runs the return to VCM on
-the extracted array.
+fails for the array. No bench of the project measures the time
+constant of the return to VCM on the extracted array.
 
 Layout
 ------
