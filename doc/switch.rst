@@ -203,10 +203,10 @@ when BOT is near VCM, so it sets the finger count.
 
 The VCM path returns the bottom plates to VCM at reset, so its time
 constant sets the least sampling time; the steps of a conversion go from
-VCM to REF or VSS through the other two paths. The specification holds
-this time constant below 8 ns at ss_cold (``switch_tau``). By hand it is
-the resistance of the VCM gate of one finger times the load of that
-finger. The bench's load is 8 units of the MIM (2.37 fF each at the wcs
+VCM to REF or VSS through the other two paths. The row ``switch_tau``
+of signoff/cdac12.toml holds this time constant below 8 ns at ss_cold.
+By hand it is the resistance of the VCM gate of one finger times the
+load of that finger. The bench's load is 8 units of the MIM (2.37 fF each at the wcs
 corner) and 1.23 fF per unit to VSS (the extracted unit cell and about
 0.5 fF of routing), 28.8 fF in all. The testbench measures 179 kOhm for
 the VCM gate of one finger at ss_cold (``small_r_vcm`` with BOT 15 mV
